@@ -1,0 +1,73 @@
+# gardelta build and tests
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+YOSYS    ?= yosys
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+HD_LIB     = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIBERTY = $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE   = $(HD_LIB)/spice/sky130_fd_sc_hd.spice
+HD_VERILOG = $(HD_LIB)/verilog
+
+SEQ_DIR = build/gd_seq
+
+.PHONY: all seq test test-python test-seq test-seq-rtl test-seq-gates signoff sim clean
+
+all: seq
+
+# sequencer synthesis
+seq: $(SEQ_DIR)/gd_seq.spice
+
+# lpflow cells are kept out because they are meant for power-gated domains
+$(SEQ_DIR)/gd_seq.json $(SEQ_DIR)/gd_seq.v: rtl/gd_seq.sv $(HD_LIBERTY)
+	mkdir -p $(SEQ_DIR)
+	TMPDIR=/tmp $(YOSYS) -q -l $(SEQ_DIR)/yosys.log -p " \
+	    read_liberty -lib $(HD_LIBERTY); \
+	    read_slang rtl/gd_seq.sv; \
+	    synth -top gd_seq -flatten; \
+	    dfflibmap -liberty $(HD_LIBERTY); \
+	    abc -liberty $(HD_LIBERTY) -dont_use *lpflow*; \
+	    opt_clean; \
+	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    opt_clean; \
+	    check -assert; \
+	    tee -o $(SEQ_DIR)/stat.txt stat -liberty $(HD_LIBERTY); \
+	    write_verilog -noattr -noexpr $(SEQ_DIR)/gd_seq.v; \
+	    write_json $(SEQ_DIR)/gd_seq.json"
+
+$(SEQ_DIR)/gd_seq.spice: $(SEQ_DIR)/gd_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py $< $(HD_SPICE) $@
+
+# tests
+test: seq test-python test-seq
+
+test-python:
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+test-seq: test-seq-rtl test-seq-gates
+
+test-seq-rtl:
+	mkdir -p $(SEQ_DIR)
+	$(IVERILOG) -g2012 -o $(SEQ_DIR)/tb_rtl.vvp tests/seq/tb_gd_seq.sv rtl/gd_seq.sv
+	$(VVP) -n $(SEQ_DIR)/tb_rtl.vvp
+
+# the kit's cell models are read in their functional form with unit delays
+test-seq-gates: $(SEQ_DIR)/gd_seq.v
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I $(HD_VERILOG) -o $(SEQ_DIR)/tb_gates.vvp \
+	    tests/seq/tb_gd_seq.sv $(SEQ_DIR)/gd_seq.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+	$(VVP) -n $(SEQ_DIR)/tb_gates.vvp
+
+# sign-off of the whole configuration, and one bench at one corner while designing
+BENCH  ?= tran_dc
+CORNER ?= tt
+
+signoff: seq
+	signoff run signoff/gardelta.toml
+
+sim: seq
+	signoff sim signoff/gardelta.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf $(SEQ_DIR)

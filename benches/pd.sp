@@ -1,0 +1,28 @@
+gardelta power-down entered from a running burst
+.include cells/gardelta.spice
+
+* PD falls at 2.07 us, the macro converts a 0.2 V input, PD rises at 40 us with CLK still running
+.param vcm=0.9 vin=0.2 tclk=1.953125u tstart=0.1u tpd=2.0731u tpdon=40u
+
+Vinp inp_s 0 {vcm + vin/2}
+Vinn inn_s 0 {vcm - vin/2}
+Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0 {tpdon} 0 {tpdon + 2n} {vdd})
+.include benches/gardelta_bench.inc
+
+* the current is averaged over ten whole clocks, 20 us after PD rises
+.option klu
+.tran 5n 82u
+.control
+save v(bs) v(ready) i(vdd)
+run
+meas tran ready_burst_v max v(ready) from=30u to=40u
+meas tran i_pd_avg avg i(vdd) from=61.5625u to=81.09375u
+meas tran bs_pd_max_v max v(bs) from=41u to=82u
+meas tran ready_pd_max_v max v(ready) from=41u to=82u
+let i_pd_ua = abs(i_pd_avg) * 1e6
+echo "i_pd_ua = $&i_pd_ua"
+echo "ready_burst_v = $&ready_burst_v"
+echo "bs_pd_max_v = $&bs_pd_max_v"
+echo "ready_pd_max_v = $&ready_pd_max_v"
+.endc
+.end

@@ -1,0 +1,21 @@
+gardelta transistor DC conversion
+.include cells/gardelta.spice
+
+* 0.3 V differential input, PD falls 20 ns after the second CLK rising edge
+.param vin=0.3 vcm=0.9 tclk=1.953125u tstart=0.1u tpd=2.0731u nclk=285
+
+Vinp inp_s 0 {vcm + vin/2}
+Vinn inn_s 0 {vcm - vin/2}
+Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
+.include benches/gardelta_bench.inc
+
+.option klu
+.tran 5n {tstart + nclk*tclk}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(bs) v(ready) i(vdd)
+run
+wrdata tran_dc.txt v(clk) v(bs) v(ready) i(vdd)
+.endc
+.end

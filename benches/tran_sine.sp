@@ -1,0 +1,21 @@
+gardelta transistor sine conversion
+.include cells/gardelta.spice
+
+* -3 dBFS (0.354 V peak differential) at 3 kHz, PD falls 20 ns after the second CLK rising edge
+.param vcm=0.9 vpeak=0.354 fin=3k tclk=1.953125u tstart=0.1u tpd=2.0731u nclk=560
+
+Vinp inp_s 0 SIN({vcm} {vpeak/2} {fin})
+Vinn inn_s 0 SIN({vcm} {-vpeak/2} {fin})
+Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
+.include benches/gardelta_bench.inc
+
+.option klu
+.tran 5n {tstart + nclk*tclk}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(bs) v(ready)
+run
+wrdata tran_sine.txt v(clk) v(bs) v(ready)
+.endc
+.end

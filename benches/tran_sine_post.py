@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""SNDR of the transistor sine record after sinc3 decimation to a 16 kHz band."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import bitstream, decimate, sine, waveform
+
+CLOCK = 512e3
+INPUT = 3e3
+RATIO = 16
+SKIPPED = 16
+
+
+def sine_figures(data, vdd):
+    """SNDR and fitted amplitude of the bits taken after READY."""
+    time = data["time"]
+    ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
+    if len(ready) == 0:
+        raise ValueError("READY never rose")
+    edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
+    first = int((edges < ready[0]).sum()) + SKIPPED
+    bits = bitstream.sample_bits(time, data["v(clk)"], data["v(bs)"], vdd / 2, first=first)
+    samples = decimate.sinc3_decimate(bits, RATIO)
+    cycles = INPUT / CLOCK * RATIO
+    amplitude, _, _, _ = sine.fit(samples, cycles)
+    return sine.sndr_db(samples, cycles), amplitude, len(bits)
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = waveform.read_wrdata(run_dir / "tran_sine.txt", ["v(clk)", "v(bs)", "v(ready)"])
+    sndr, amplitude, count = sine_figures(data, vdd)
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"sine_amplitude_fs = {amplitude * (1.2125 - 0.5875) / 0.5:.4f}")
+    print(f"sine_clocks = {count}")
+
+
+if __name__ == "__main__":
+    main()

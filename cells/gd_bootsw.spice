@@ -1,0 +1,35 @@
+* gd_bootsw: bootstrapped input sampling switch
+.subckt gd_bootsw VDD VSS IN OUT CK CKB
+
+* sampling device, in its own p-well on the bottom plate so its gate-body drive stays at VDD
+Xsw IN GATE OUT BOT sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bootstrap capacitor, about ten times the gate node
+XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* off phase: bottom plate to VSS, top plate to VDD, gate to VSS
+Xbot BOT CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtop VDD GATE TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgoff MID CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* cascode in the bottom-plate p-well, and MID held at VDD while on, so no pair sees more than VDD
+Xgcas GATE VDD MID BOT sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xmidp MID CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* on phase: top plate to the gate, bottom plate to the input
+Xtg TOP XG GATE TOP sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbin BOT GATE IN BOT sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate of the top-plate switch: follows the top plate while off, the bottom plate while on
+* Its pull-up is weak because it fights the pull-down until the gate rises.
+Xxu TOP GATE XG TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xxd1 XG CK BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxd2 XG GATE BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* isolated p-well in deep n-well at VDD
+* the diode takes area and perimeter in metres, not scaled like the transistors
+XDW BOT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40e-12 perim=26e-6
+
+* estimated wire loads
+CWG GATE VSS 2f
+CWT TOP VSS 2f
+.ends gd_bootsw

@@ -1,0 +1,47 @@
+* gd_ota: folded-cascode OTA with a low-threshold PMOS input pair
+.subckt gd_ota VDD VSS INP INN OUTP OUTN CMC IB VBCM PD
+
+* PMOS reference, self-biased cascode
+* The bias block sinks IB from node IB. RP drops about 0.1 V, which with the
+* cascode's lower threshold leaves the top devices 0.1 to 0.16 V of drain-source
+* voltage, just above their Vdsat, so the outputs reach VCMO + 0.15 V at 1.62 V.
+XMref PX PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMrefc PB IB PX VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRP PB IB VSS sky130_fd_pr__res_high_po w=0.35 l=36
+
+* tail, four times the reference
+XMtail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6
+
+* input pair, n-well on the common source
+* wide for gm/Id near 20 and low flicker noise
+XMinp FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XMinn FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
+* top sources and cascodes at twice the reference current, Vdsat under 0.1 V,
+* cascodes at L = 1 um for gain
+XMtopp SRCP PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMtopn SRCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMpcp OUTP IB SRCP VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMpcn OUTN IB SRCN VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* NMOS cascodes and folding sinks, the sinks steered by CMC
+* The sinks are long for low flicker noise and sit near 0.2 V of drain voltage.
+XMncp OUTP NCAS FOLDP VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMncn OUTN NCAS FOLDN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMsinkp FOLDP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMsinkn FOLDN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+
+* replica of one output branch at a quarter of its current
+* VBCM is the sink gate level that balances the branch, NCAS the cascode gate.
+XMrf RX PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMrfc NCAS IB RX VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRN NCAS VBCM VSS sky130_fd_pr__res_high_po w=0.35 l=107
+XMrnc VBCM NCAS RNX VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrns RNX VBCM VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+
+* power-down clamps
+XMpdi PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdin PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdp PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdn VBCM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends gd_ota

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by three readers who each looked for one kind of fault
+(ordinary operation; limits, errors and mode changes; budgets) and worked concrete cases by hand. The table
+keeps each finding with its failing case, the fix that went into the plan and the bench, test or recorded run
+that covers it in this tree. Status is "covered" where that bench or test runs in CI today, "recorded" where a
+run outside CI was made and its result is written here, and "open" where the cover does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - O1
+     - A standard-Vt transmission gate passing 0.72 to 1.08 V at ss_cold is about 0.4 MOhm, so Cs1
+       settles to about 91% with an error that depends on the input.
+     - high
+     - gd_bootsw on the inputs, single lvt devices chosen by level elsewhere, every switch under 50 kOhm at
+       ss_cold and ss_hot.
+     - switch_ron bench at ss_cold and ss_hot
+     - open
+   * - O2
+     - The comparator is given only the non-overlap gap to decide, so D repeats the last bit.
+     - high
+     - The comparator evaluates from P1 falling through phase 2, D comes from the SR latch and P2D rises at
+       least 40 ns after P2.
+     - comp_decide bench at ss_cold, driven by gd_clkgen at 1 mV and 0.1 mV
+     - open
+   * - O3
+     - VCMI of 0.35 V starves the tail of a standard-Vt PMOS pair at ss_cold.
+     - medium
+     - pfet_01v8_lvt input pairs with the n-well on the common source.
+     - ota1_loop and ota2_loop at ss_cold with the least saturation margin printed
+     - open
+   * - L1
+     - Full scale equal to the DAC level overloads the loop.
+     - high
+     - VREFP - VREFN = 0.625 V, so full scale is 80% of the DAC level.
+     - a model sweep of DC inputs and an overload case; the model is not built yet
+     - open
+   * - L2
+     - Fixed VCMO and VCMI levels lose the MOSCAP drive over temperature and supply.
+     - high
+     - VCMO = 0.753 VDD and VCMI = 0.216 VDD from a ratio ladder.
+     - moscap_cv prints VCMO, VCMI and their difference at every corner
+     - open
+   * - L3
+     - The preset pushes the OTA common-mode error into a high-impedance VCMO, so wake ends near 14 us.
+     - high
+     - A low-impedance VCMO path enabled only in reset, CMFB switched capacitors at least Cc/2.
+     - wake with PD falling just after CLK rising, and wake_up_mismatch
+     - open
+   * - L4
+     - The sequencer and outputs depended on PD alone, so READY could rise with the integrators never reset.
+     - medium
+     - gd_seq reset by PD or not BIASOK, preset enabled by RST and not PD, BS gated by READY.
+     - Icarus reset test from unknown flops with PD low (make test); pd bench entered from a running burst
+     - open
+   * - L5
+     - The virtual-ground common mode follows the input common mode, so the MOSCAP drive drops at 0.85 V.
+     - medium
+     - MOSCAP p-well in deep n-well tied to its source and drain, accepted input common mode 0.9 V +- 50 mV.
+     - moscap_cv with the virtual ground 50 mV higher
+     - open
+   * - B1
+     - The sine record alone nears the CI time limit.
+     - high
+     - A timed 16-clock run first, one transistor DC run per corner, record length from the budget.
+     - the timed run in the README and each CI log's time per bench
+     - open
+   * - B2
+     - The preset charge after a long power-down was not budgeted.
+     - high
+     - The preset acts from PD falling through a low-impedance path.
+     - wake from the states of a long power-down (outputs at VDD, then at VSS with the virtual grounds at VSS)
+     - open
+   * - B3
+     - The noise budget was SNR, not SNDR.
+     - medium
+     - SNDR budget with HD2 and HD3 at -95 dBFS.
+     - model_sndr printing snr_db and sdr_db; the model is not built yet
+     - open
+   * - B4
+     - OTA 1's output swing did not fit 1.62 V for a 0.3 V step read from zero.
+     - medium
+     - The step runs from -0.15 V to +0.15 V against its own final value, top PMOS at Vdsat <= 0.11 V.
+     - int1_step at ss_cold and ss_hot with the static error printed beside it
+     - open
