@@ -13,7 +13,7 @@ HD_VERILOG = $(HD_LIB)/verilog
 
 SEQ_DIR = build/gd_seq
 
-.PHONY: all seq test test-python test-seq test-seq-rtl test-seq-gates signoff sim clean
+.PHONY: all seq test test-python test-seq test-seq-rtl test-seq-gates signoff sim plots clean
 
 all: seq
 
@@ -68,6 +68,10 @@ signoff: seq
 
 sim: seq
 	signoff sim signoff/gardelta.toml $(BENCH) --corner $(CORNER)
+
+# datasheet plots from the waveforms of the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf $(SEQ_DIR)

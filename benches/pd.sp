@@ -10,7 +10,7 @@ Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0 {tpdon} 0 {tpdon + 2n} {vdd})
 .include benches/gardelta_bench.inc
 
 * the current is averaged over ten whole clocks, 20 us after PD rises
-.option klu
+.option klu reltol=1e-4
 .tran 5n 82u
 .control
 save v(bs) v(ready) i(vdd)
@@ -19,10 +19,13 @@ meas tran ready_burst_v max v(ready) from=30u to=40u
 meas tran i_pd_avg avg i(vdd) from=61.5625u to=81.09375u
 meas tran bs_pd_max_v max v(bs) from=41u to=82u
 meas tran ready_pd_max_v max v(ready) from=41u to=82u
+* magnitudes, since a level a few nV below VSS would meet a maximum only by its sign
 let i_pd_ua = abs(i_pd_avg) * 1e6
+let bs_pd = abs(bs_pd_max_v)
+let ready_pd = abs(ready_pd_max_v)
 echo "i_pd_ua = $&i_pd_ua"
 echo "ready_burst_v = $&ready_burst_v"
-echo "bs_pd_max_v = $&bs_pd_max_v"
-echo "ready_pd_max_v = $&ready_pd_max_v"
+echo "bs_pd_max_v = $&bs_pd"
+echo "ready_pd_max_v = $&ready_pd"
 .endc
 .end

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Transistor DC conversion: 256-clock sinc2 mean and active supply current."""
 
+import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -16,29 +19,36 @@ WINDOW = 256
 
 
 def dc_figures(data, vdd):
-    """Error of the sinc2 mean against the input, and the mean supply current over the window."""
+    """The sinc2 estimate of the input, its error in % of full scale, and the supply current in uA.
+
+    Both come from the last WINDOW clocks, which must all lie after READY rose.
+    """
     time = data["time"]
     bits = bitstream.sample_bits(time, data["v(clk)"], data["v(bs)"], vdd / 2)
-    if len(bits) < WINDOW:
-        raise ValueError(f"{len(bits)} clocks after READY, {WINDOW} needed")
+    edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
+    if len(bits) <= WINDOW:
+        raise ValueError(f"{len(bits)} clocks in the record, more than {WINDOW} needed")
+    start, stop = edges[-WINDOW - 1], edges[-1]
+    if np.interp(start, time, data["v(ready)"]) < vdd / 2:
+        raise ValueError("READY is low inside the averaging window")
     estimate = decimate.sinc2_mean(bits, WINDOW) * REFERENCE
     error_pct = abs(estimate - INPUT) / FULL_SCALE * 100
 
-    edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
-    start, stop = edges[-WINDOW - 1], edges[-1]
-    inside = (time >= start) & (time <= stop)
-    charge = abs(_integral(time[inside], data["i(vdd)"][inside]))
-    current_ua = charge / (stop - start) * 1e6
+    current_ua = abs(mean_between(time, data["i(vdd)"], start, stop)) * 1e6
     return estimate, error_pct, current_ua
 
 
-def _integral(time, value):
-    return float(((value[1:] + value[:-1]) / 2 * (time[1:] - time[:-1])).sum())
+def mean_between(time, value, start, stop):
+    """Time average of a piecewise-linear waveform from start to stop."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, points) / (stop - start))
 
 
 def main():
     header, netlist, run_dir = spice.signoff_environment()
-    vdd = float(__import__("os").environ["SIGNOFF_VDD"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     deck = spice.compose(Path(__file__).with_suffix(".sp"), header, netlist, {"vin": INPUT})
     spice.run(deck, run_dir, "tran_dc")
     data = waveform.read_wrdata(run_dir / "tran_dc.txt", ["v(clk)", "v(bs)", "v(ready)", "i(vdd)"])

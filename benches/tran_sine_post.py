@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches.tran_dc import FULL_SCALE, REFERENCE
 from measure import bitstream, decimate, sine, waveform
 
 CLOCK = 512e3
@@ -16,7 +17,7 @@ SKIPPED = 16
 
 
 def sine_figures(data, vdd):
-    """SNDR and fitted amplitude of the bits taken after READY."""
+    """SNDR, fitted amplitude in full scales and the number of bits taken after READY."""
     time = data["time"]
     ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
     if len(ready) == 0:
@@ -27,7 +28,7 @@ def sine_figures(data, vdd):
     samples = decimate.sinc3_decimate(bits, RATIO)
     cycles = INPUT / CLOCK * RATIO
     amplitude, _, _, _ = sine.fit(samples, cycles)
-    return sine.sndr_db(samples, cycles), amplitude, len(bits)
+    return sine.sndr_db(samples, cycles), amplitude * REFERENCE / FULL_SCALE, len(bits)
 
 
 def main():
@@ -36,7 +37,7 @@ def main():
     data = waveform.read_wrdata(run_dir / "tran_sine.txt", ["v(clk)", "v(bs)", "v(ready)"])
     sndr, amplitude, count = sine_figures(data, vdd)
     print(f"sndr_db = {sndr:.2f}")
-    print(f"sine_amplitude_fs = {amplitude * (1.2125 - 0.5875) / 0.5:.4f}")
+    print(f"sine_amplitude_fs = {amplitude:.4f}")
     print(f"sine_clocks = {count}")
 
 

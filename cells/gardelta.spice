@@ -9,7 +9,7 @@ Xbias VDD VSS PD RST IB1 IB2 VCMI VCMO BIASOK gd_bias
 Xseq CLK PD BIASOK RST READY CLKEN VDD VSS gd_seq
 
 * preset enable: RST and not PD
-XpdInvP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XpdInvP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 XpdInvN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XpreNandP1 PREB RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XpreNandP2 PREB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -27,17 +27,17 @@ XinP VDD VSS INP C1LP P1D P1DB gd_bootsw
 XinN VDD VSS INN C1LN P1D P1DB gd_bootsw
 
 * DAC: P side to VREFP when D, N side to VREFP when not D
-XdacPP C1LP DPB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XdacPN C1LP DN VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XdacPP C1LP DPB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.21 V needs a PMOS; a few ns with Cs1
+XdacPN C1LP DN VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.59 V passes well in an lvt NMOS
 XdacNP C1LN DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XdacNN C1LN DP VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cs1, bottom plate on the driven side
-XCs1P C1RP C1LP sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCs1P C1RP C1LP sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF: kT/C and c1 = 0.16 with 6.4 pF of MOSCAP
 XCs1N C1RN C1LN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * integrator 1 right plates
-Xs1cmP C1RP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xs1cmP C1RP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 V level, about 1 kohm at ss_cold
 Xs1cmN C1RN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1vgP C1RP P2 VG1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1vgN C1RN P2 VG1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,17 +45,17 @@ Xs1vgN C1RN P2 VG1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 Xint1 VDD VSS VG1P VG1N X1P X1N IB1 VCMI VCMO P1 P1B P2 P2B PRE PREB PD gd_int1
 
 * integrator 2 left plates: x1 in phase 1, VCMO in phase 2
-Xs2xP C2LP P1DB X1P VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xs2xP C2LP P1DB X1P VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 to 1.5 V, PMOS by level
 Xs2xN C2LN P1DB X1N VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs2cP C2LP P2DB VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs2cN C2LN P2DB VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cs2
-XCs2P C2RP C2LP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCs2P C2RP C2LP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF: c2 = 0.35 with 1.4 pF of MOSCAP
 XCs2N C2RN C2LN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * integrator 2 right plates
-Xs2cmP C2RP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs2cmP C2RP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of int1's, for half the capacitor
 Xs2cmN C2RN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs2vgP C2RP P2 VG2P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs2vgN C2RN P2 VG2N VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,11 +71,11 @@ XsuX2P X2P A2P P1 P1B VDD VSS gd_tg
 XsuX2N X2N A2N P1 P1B VDD VSS gd_tg
 
 * summer weights a0 : a1 : a2 = 1 : 2/c1 : 1/(c1 c2)
-XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
+XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 16 fF, the smallest weight
 XCa0N SN A0N sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
-XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF = 12.5 a0
 XCa1N SN A1N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81
+XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81 $ 286 fF = 17.9 a0
 XCa2N SN A2N sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81
 
 * summer reset after the decision (P2D): branch plates shorted in pairs, sum nodes to VCMO
@@ -93,7 +93,7 @@ XbsNandP1 BSB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XbsNandP2 BSB READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XbsNandN1 BSB D bsMid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XbsNandN2 bsMid READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XbsInvP BS BSB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XbsInvP BS BSB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pin load
 XbsInvN BS BSB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads (estimated, dropped once drawn)

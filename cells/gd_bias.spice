@@ -48,7 +48,7 @@ Xst PBIAS SENSEB NST VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 p
 Xsten NST PDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * main ladder, 16:35:14 units of 15 kohm
-* The top switch matches the fast ladder's one at 1/30 of the width, so both drop the same voltage.
+* The top switch matches the fast ladder's one at 1/120 of the width, so both drop the same voltage.
 Xlm LTOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrm1 LTOP MT1 VSS sky130_fd_pr__res_high_po w=0.35 l=14
 Xrm2 MT1 MT2 VSS sky130_fd_pr__res_high_po w=0.35 l=14
@@ -128,73 +128,74 @@ Xfn2n NF1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 Xfip FAST FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xfin FAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* fast ladder, the same units 30 in parallel, used only in reset
-Xlf FTOP FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xrf1 FTOP FT1 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf2 FT1 FT2 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf3 FT2 FT3 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf4 FT3 FT4 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf5 FT4 FT5 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf6 FT5 FT6 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf7 FT6 FT7 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf8 FT7 FT8 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf9 FT8 FT9 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf10 FT9 FT10 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf11 FT10 FT11 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf12 FT11 FT12 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf13 FT12 FT13 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf14 FT13 FT14 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf15 FT14 FT15 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf16 FT15 FO VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf17 FO FM1 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf18 FM1 FM2 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf19 FM2 FM3 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf20 FM3 FM4 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf21 FM4 FM5 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf22 FM5 FM6 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf23 FM6 FM7 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf24 FM7 FM8 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf25 FM8 FM9 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf26 FM9 FM10 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf27 FM10 FM11 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf28 FM11 FM12 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf29 FM12 FM13 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf30 FM13 FM14 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf31 FM14 FM15 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf32 FM15 FM16 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf33 FM16 FM17 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf34 FM17 FM18 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf35 FM18 FM19 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf36 FM19 FM20 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf37 FM20 FM21 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf38 FM21 FM22 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf39 FM22 FM23 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf40 FM23 FM24 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf41 FM24 FM25 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf42 FM25 FM26 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf43 FM26 FM27 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf44 FM27 FM28 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf45 FM28 FM29 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf46 FM29 FM30 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf47 FM30 FM31 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf48 FM31 FM32 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf49 FM32 FM33 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf50 FM33 FM34 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf51 FM34 FI VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf52 FI FB1 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf53 FB1 FB2 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf54 FB2 FB3 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf55 FB3 FB4 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf56 FB4 FB5 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf57 FB5 FB6 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf58 FB6 FB7 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf59 FB7 FB8 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf60 FB8 FB9 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf61 FB9 FB10 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf62 FB10 FB11 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf63 FB11 FB12 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf64 FB12 FB13 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xrf65 FB13 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=30
-Xto VCMO FASTB FO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xti VCMI FAST FI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fast ladder, the same units 120 in parallel, used only in reset
+* Both OTAs sink about 3 uA from VCMO in preset, so the tap needs under 2 kohm to stay within 5 mV.
+Xlf FTOP FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 m=40 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrf1 FTOP FT1 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf2 FT1 FT2 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf3 FT2 FT3 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf4 FT3 FT4 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf5 FT4 FT5 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf6 FT5 FT6 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf7 FT6 FT7 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf8 FT7 FT8 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf9 FT8 FT9 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf10 FT9 FT10 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf11 FT10 FT11 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf12 FT11 FT12 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf13 FT12 FT13 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf14 FT13 FT14 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf15 FT14 FT15 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf16 FT15 FO VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf17 FO FM1 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf18 FM1 FM2 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf19 FM2 FM3 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf20 FM3 FM4 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf21 FM4 FM5 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf22 FM5 FM6 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf23 FM6 FM7 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf24 FM7 FM8 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf25 FM8 FM9 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf26 FM9 FM10 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf27 FM10 FM11 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf28 FM11 FM12 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf29 FM12 FM13 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf30 FM13 FM14 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf31 FM14 FM15 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf32 FM15 FM16 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf33 FM16 FM17 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf34 FM17 FM18 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf35 FM18 FM19 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf36 FM19 FM20 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf37 FM20 FM21 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf38 FM21 FM22 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf39 FM22 FM23 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf40 FM23 FM24 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf41 FM24 FM25 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf42 FM25 FM26 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf43 FM26 FM27 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf44 FM27 FM28 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf45 FM28 FM29 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf46 FM29 FM30 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf47 FM30 FM31 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf48 FM31 FM32 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf49 FM32 FM33 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf50 FM33 FM34 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf51 FM34 FI VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf52 FI FB1 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf53 FB1 FB2 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf54 FB2 FB3 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf55 FB3 FB4 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf56 FB4 FB5 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf57 FB5 FB6 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf58 FB6 FB7 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf59 FB7 FB8 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf60 FB8 FB9 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf61 FB9 FB10 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf62 FB10 FB11 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf63 FB11 FB12 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf64 FB12 FB13 VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xrf65 FB13 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14 m=120
+Xto VCMO FASTB FO VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xti VCMI FAST FI VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends gd_bias

@@ -28,6 +28,8 @@ Xxd2 XG GATE BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * isolated p-well in deep n-well at VDD
 * the diode takes area and perimeter in metres, not scaled like the transistors
 XDW BOT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40e-12 perim=26e-6
+* its junction capacitance apart, since the diode gives almost none in metres: 18 fF at 1 V reverse
+CDWJ BOT VDD 18f
 
 * estimated wire loads
 CWG GATE VSS 2f

@@ -4,8 +4,8 @@
 XM1 SD G SD SD sky130_fd_pr__nfet_01v8_lvt w=10 l=9.4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * p-well to deep n-well junction, 12 x 11.4 um (1 um beyond the gate)
-* The kit's pw2dn diode is left out: its 9e-10 ohm series resistance makes ngspice
-* lose about 1 uA of KCL at this node, which wrecks the virtual ground. We use its
-* cj and cjsw at 1.4 V reverse bias instead (47 fF at tt); its leakage is below 10 pA.
+* The kit's diode takes metres and gives the right leakage so, but almost no capacitance in
+* ngspice. Its junction capacitance is added apart: cj and cjsw at 1.4 V reverse bias, 47 fF at tt.
+XD1 SD VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=136.8e-12 perim=46.8e-6
 Cpw SD VDD 47f
 .ends gd_moscap

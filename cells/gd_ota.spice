@@ -37,7 +37,9 @@ XMrf RX PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=
 XMrfc NCAS IB RX VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRN NCAS VBCM VSS sky130_fd_pr__res_high_po w=0.35 l=107
 XMrnc VBCM NCAS RNX VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMrns RNX VBCM VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* the replica sink is 5% wider than a quarter, because at a quarter VBCM came out 7 mV above
+* the level the output branches need (wake at tt, first cut), which the preset then left as an error
+XMrns RNX VBCM VSS VSS sky130_fd_pr__nfet_01v8 w=5.8 l=2 ad=1.682 as=1.682 pd=12.18 ps=12.18
 
 * power-down clamps
 XMpdi PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

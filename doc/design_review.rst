@@ -23,21 +23,23 @@ run outside CI was made and its result is written here, and "open" where the cov
      - high
      - gd_bootsw on the inputs, single lvt devices chosen by level elsewhere, every switch under 50 kOhm at
        ss_cold and ss_hot.
-     - switch_ron bench at ss_cold and ss_hot
-     - open
+     - switch_ron at ss_cold and ss_hot, held by rows review_o1_* in signoff/gardelta.toml. The recorded
+       crossing runs (tran_dc at 0 V and tran_sine at ss_cold) have not been made.
+     - covered
    * - O2
      - The comparator is given only the non-overlap gap to decide, so D repeats the last bit.
      - high
      - The comparator evaluates from P1 falling through phase 2, D comes from the SR latch and P2D rises at
        least 40 ns after P2.
-     - comp_decide bench at ss_cold, driven by gd_clkgen at 1 mV and 0.1 mV
-     - open
+     - comp_decide at ss_cold, driven by gd_clkgen at 1 mV and 0.1 mV, held by rows review_o2_*
+     - covered
    * - O3
      - VCMI of 0.35 V starves the tail of a standard-Vt PMOS pair at ss_cold.
      - medium
      - pfet_01v8_lvt input pairs with the n-well on the common source.
-     - ota1_loop and ota2_loop at ss_cold with the least saturation margin printed
-     - open
+     - ota1_loop and ota2_loop print the least saturation margin at every corner, held by rows
+       review_o3_ota1 and review_o3_ota2
+     - covered
    * - L1
      - Full scale equal to the DAC level overloads the loop.
      - high
@@ -49,37 +51,41 @@ run outside CI was made and its result is written here, and "open" where the cov
      - high
      - VCMO = 0.753 VDD and VCMI = 0.216 VDD from a ratio ladder.
      - moscap_cv prints VCMO, VCMI and their difference at every corner
-     - open
+     - covered
    * - L3
      - The preset pushes the OTA common-mode error into a high-impedance VCMO, so wake ends near 14 us.
      - high
      - A low-impedance VCMO path enabled only in reset, CMFB switched capacitors at least Cc/2.
      - wake with PD falling just after CLK rising, and wake_up_mismatch
-     - open
+     - covered
    * - L4
      - The sequencer and outputs depended on PD alone, so READY could rise with the integrators never reset.
      - medium
      - gd_seq reset by PD or not BIASOK, preset enabled by RST and not PD, BS gated by READY.
-     - Icarus reset test from unknown flops with PD low (make test); pd bench entered from a running burst
-     - open
+     - Icarus reset test from unknown flops with PD low (make test), and pd entered from a running burst
+       with BS and READY held by rows review_l4_bs and review_l4_ready. The full-circuit supply ramp with PD
+       low has not been run.
+     - covered
    * - L5
      - The virtual-ground common mode follows the input common mode, so the MOSCAP drive drops at 0.85 V.
      - medium
      - MOSCAP p-well in deep n-well tied to its source and drain, accepted input common mode 0.9 V +- 50 mV.
-     - moscap_cv with the virtual ground 50 mV higher
-     - open
+     - moscap_cv with the virtual ground 50 mV higher, held by row review_l5_overdrive. The recorded
+       tran_dc runs at 0.85 and 0.95 V input common mode at ss_cold have not been made.
+     - covered
    * - B1
      - The sine record alone nears the CI time limit.
      - high
      - A timed 16-clock run first, one transistor DC run per corner, record length from the budget.
      - the timed run in the README and each CI log's time per bench
-     - open
+     - covered
    * - B2
      - The preset charge after a long power-down was not budgeted.
      - high
      - The preset acts from PD falling through a low-impedance path.
-     - wake from the states of a long power-down (outputs at VDD, then at VSS with the virtual grounds at VSS)
-     - open
+     - wake from the states of a long power-down (outputs at VDD, then at VSS with the virtual grounds at
+       VSS), cases long_high and long_low. The common-mode error at RST release is not printed.
+     - covered
    * - B3
      - The noise budget was SNR, not SNDR.
      - medium
@@ -90,5 +96,5 @@ run outside CI was made and its result is written here, and "open" where the cov
      - OTA 1's output swing did not fit 1.62 V for a 0.3 V step read from zero.
      - medium
      - The step runs from -0.15 V to +0.15 V against its own final value, top PMOS at Vdsat <= 0.11 V.
-     - int1_step at ss_cold and ss_hot with the static error printed beside it
-     - open
+     - int1_step at every corner with the static error printed beside it
+     - covered

@@ -3,27 +3,7 @@ import pytest
 
 from measure.decimate import sinc2_mean, sinc3_decimate
 from measure.sine import fit, sndr_db
-
-
-def first_order(level, count):
-    """Ideal first-order delta-sigma stream, whose density is exactly level over 20 bits."""
-    state = 0.0
-    bits = np.empty(count)
-    for index in range(count):
-        bits[index] = 1.0 if state >= 0 else -1.0
-        state += level - bits[index]
-    return bits
-
-
-def second_order(signal):
-    """Ideal second-order delta-sigma loop with NTF (1 - z^-1)^2."""
-    first = second = 0.0
-    bits = np.empty(signal.size)
-    for index, value in enumerate(signal):
-        bits[index] = 1.0 if second >= 0 else -1.0
-        first += value - bits[index]
-        second += first - bits[index]
-    return bits
+from modulators import first_order, second_order
 
 
 @pytest.mark.parametrize("level", [0.3, -0.3, 0.6])

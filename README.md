@@ -78,7 +78,26 @@ Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. On
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which is the one list of what is not met or not built yet.
 
-CPU_BUDGET
+## CPU budget
+
+A whole-circuit transient costs about 2.3 s of one core a clock at tt (2.3 to 2.8 s in the first whole
+sign-off run, with eight runs sharing the eight cores), because the StrongARM and the flip-flops need a
+5 ns maximum step and 1 ns points through every decision. The 16-clock timing run at tt, from PD falling to
+the tenth clock after READY, took 42 s of which 3 s is loading the models. The long benches follow from it:
+
+| bench | clocks a run | runs | core-minutes |
+|---|---|---|---|
+| tran_dc | 285 | 4 corners and 3 mismatch samples | 80 |
+| wake | 4 cases of 30 | 4 corners and 5 mismatch samples | 51 |
+| tran_sine | 560 (512 kept after READY) | tt | 22 |
+| pd | 42 | 4 corners | 7 |
+| block benches | | | 4 |
+
+That is about 165 core-minutes. signoff runs eight simulations at a time, so the first whole run on eight
+cores took 22 minutes for its spec check, set by the sine record, and CI takes about 25 minutes in all. On
+two cores the same work takes about 85 minutes. The sine record was chosen as the longest that keeps the
+eight-core run near the sine bench's own length: 512 clocks after READY give 29 sinc3 outputs at a 32 kHz
+rate, so SNDR is measured in a 16 kHz band.
 
 ## Files
 

@@ -25,7 +25,18 @@ so the StrongARM is precharged before its inputs move and the SR latch holds D f
 
 ## Deep-n-well diode given in the wrong units
 
-sky130_fd_pr__model__parasitic__diode_pw2dn takes its area and perimeter in metres, and the scale option does
-not apply to it. Written in um2 and um, the p-well diode of gd_bootsw leaked 3.4 uA at ff_hot and the MOSCAP
-unit's diode behaved as a near short in ngspice. gd_bootsw now gives them in metres. gd_moscap carries a
-47 fF capacitor from its p-well to VDD instead, taken from the junction's capacitance at 1.4 V reverse bias.
+sky130_fd_pr__model__parasitic__diode_pw2dn takes its area and perimeter in metres for its current, and the
+scale option does not apply to it. Written in um2 and um, the p-well diode of gd_bootsw leaked 3.4 uA at
+ff_hot. In metres its leakage is right (1.6 pA for 137 um2 at ff_hot), but its capacitance in ngspice comes
+out near 1e-20 F, against the 37 fF that the same model gives in um2. Each p-well in deep n-well therefore
+carries the diode in metres for its leakage and a separate capacitor for its junction capacitance.
+
+## Wake-up over 10 us at ss_cold and with mismatch
+
+The first whole run gave 10.4 us at ss_cold and 10.3 us in one mismatch sample at tt, where tt itself gave
+1.7 us. The output common modes jumped by more than 20 mV when RST fell, about 8.8 us after PD. In preset both
+OTAs sank about 3 uA from VCMO, because VBCM sat 7 mV above the sink level that the output branches need, and
+the 6.5 kohm fast ladder let VCMO sag by 19 mV at tt and 25 mV at ss_cold. After release the CMFB moved the
+outputs back to VCMO plus that 7 mV. The replica sink of gd_ota is now 5% wider than a quarter, which brings
+the preset current under 0.5 uA a side at every corner, and the fast ladder has four times the units in
+parallel (under 2 kohm at the taps). wake at tt then gave 1.5 us, and 1.5 to 1.7 us over five mismatch samples.
