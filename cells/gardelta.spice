@@ -71,12 +71,13 @@ XsuX2P X2P A2P P1 P1B VDD VSS gd_tg
 XsuX2N X2N A2N P1 P1B VDD VSS gd_tg
 
 * summer weights a0 : a1 : a2 = 1 : 2/c1 : 1/(c1 c2)
-XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 16 fF, the smallest weight
-XCa0N SN A0N sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
-XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF = 12.5 a0
-XCa1N SN A1N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81 $ 286 fF = 17.9 a0
-XCa2N SN A2N sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81
+* About 4 pF a side, so the StrongARM's kickback onto the floating sum nodes stays a few mV.
+XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85 $ 128 fF, the smallest weight
+XCa0N SN A0N sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ 1.6 pF = 12.5 a0
+XCa1N SN A1N sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=33.67 l=33.67 $ 2.29 pF = 17.9 a0
+XCa2N SN A2N sky130_fd_pr__cap_mim_m3_1 w=33.67 l=33.67
 
 * summer reset after the decision (P2D): branch plates shorted in pairs, sum nodes to VCMO
 XsrU A0P A0N P2D P2DB VDD VSS gd_tg

@@ -12,16 +12,18 @@ The fully differential structure cancels that DC drive. A feedforward (CIFF) loo
 swings small, which keeps the MOSCAP capacitance flat.
 
 ```
-            VREFP VREFN
-               |   |
- INP ---+--[gd_bootsw]--Cs1--+--[gd_int1: OTA1, CMFB, MOSCAPs]--x1--Cs2--[gd_int2]--x2
- INN ---|  [DAC switches, D] |            |                          |               |
-        |                    VCMI         +-----------+   +----------+   +-----------+
-        |                                             |   |              |
-        +-------------------------------------a0------+---a1-------------a2--> summer --> [gd_comp] --> D
-                                                                                                  |
- CLK --> [gd_clkgen] P1 P1D P2 P2D DP DN STROBE                                  BS <-- D and READY
- PD  --> [gd_bias] IB1 IB2 VCMO VCMI BIASOK --> [gd_seq] RST CLKEN READY
+                       VREFP  VREFN
+                         |      |
+                        DAC switches (D)
+                             |
+INP, INN ---+--[gd_bootsw]--Cs1--[gd_int1]--x1--Cs2--[gd_int2]--x2
+            |                                |                  |
+            +------- a0 ------> summer <---- a1 ------- a2 -----+
+                                  |
+                              [gd_comp] --- D ---> DAC switches, BS (gated by READY)
+
+CLK --> [gd_clkgen] --> P1 P1D P2 P2D DP DN STROBE
+PD  --> [gd_bias] ----> IB1 IB2 VCMO VCMI BIASOK --> [gd_seq] --> RST CLKEN READY
 ```
 
 The loop is

@@ -13,9 +13,14 @@ transistor of the copied cells drain and source areas for a 0.29 um diffusion, a
 ## Comparator decisions taken with wrong signs in long runs
 
 With a 50 ns maximum step the StrongARM decided several cycles with the wrong sign, and in others both
-outputs sat at VDD through the strobe. The regeneration time constant is tens of picoseconds, and a
-trapezoidal step much longer than that does not follow the growing mode. The whole-circuit benches now run
-with a 5 ns maximum step and a bench source with 1 ns corners at each CLK edge and through the decision.
+outputs sat at VDD through the strobe. A trapezoidal step longer than twice the latch's regeneration time
+constant flips the sign of the growing mode instead of following it. A 5 ns maximum step with 1 ns points
+after each CLK edge cured the flip-flops, but the first whole sign-off run still gave 16.9 dB in tran_sine:
+about one decision in five went against a summer output of up to 0.1 V, and the loop ran with bursts of wrong
+bits. Points every 20 ps through the decision window fixed the decisions at nearly twice the run time;
+reltol = 1e-4 fixed them at 35% more. The whole-circuit decks now use reltol = 1e-4, and the only decisions
+left against the summer's sign are within the 20 mV that the StrongARM's kickback puts on the floating summer
+nodes, which the loop shapes like any quantiser offset.
 
 ## StrongARM state lost when the summer was reset
 
@@ -40,3 +45,13 @@ the 6.5 kohm fast ladder let VCMO sag by 19 mV at tt and 25 mV at ss_cold. After
 outputs back to VCMO plus that 7 mV. The replica sink of gd_ota is now 5% wider than a quarter, which brings
 the preset current under 0.5 uA a side at every corner, and the fast ladder has four times the units in
 parallel (under 2 kohm at the taps). wake at tt then gave 1.5 us, and 1.5 to 1.7 us over five mismatch samples.
+
+## Comparator dead zone from kickback onto the summer
+
+With the decisions resolved, tran_sine at tt gave 32.1 dB, against 42.6 dB for an ideal loop on the same
+record, and the bit stream carried 15 dB too much noise from 8 to 64 kHz. The StrongARM strobed onto sum nodes
+of about 0.5 pF that float once the summer switches open, and pulled their common mode down by 0.44 V with a
+differential kick of about 30 mV that depends on the decision. A model of the loop with decisions that are
+random or held within 20 to 40 mV of the threshold gives the same spectrum. The summer capacitors are now
+eight times larger (about 4 pF a side) and the StrongARM input pair half as wide, which divides the kick by
+sixteen.
