@@ -83,8 +83,8 @@ Xs2vp c2rp p2 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xs2vn c2rn p2 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsup x1p a1p p1 p1b vdd 0 gd_tg
 Xsun x1n a1n p1 p1b vdd 0 gd_tg
-XCa1p vcmo a1p sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
-XCa1n vcmo a1n sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+XCa1p vcmo a1p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCa1n vcmo a1n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * wire loads
 Cwxp x1p 0 10f

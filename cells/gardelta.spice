@@ -62,22 +62,23 @@ Xs2vgN C2RN P2 VG2N VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 
 Xint2 VDD VSS VG2P VG2N X2P X2N IB2 VCMI VCMO P1 P1B P2 P2B PRE PREB PD gd_int2
 
-* summer branches, closed in phase 1
-XsuUP INP A0P P1 P1B VDD VSS gd_tg
-XsuUN INN A0N P1 P1B VDD VSS gd_tg
-XsuX1P X1P A1P P1 P1B VDD VSS gd_tg
-XsuX1N X1N A1N P1 P1B VDD VSS gd_tg
-XsuX2P X2P A2P P1 P1B VDD VSS gd_tg
-XsuX2N X2N A2N P1 P1B VDD VSS gd_tg
+* summer branches, closed in phase 1 until P1D falls
+* The StrongARM strobes at P1 falling, so the branches stay closed through its decision. Left floating, the
+* summer has only its plates' parasitics to ground and the kickback moved it by 0.1 V or more.
+XsuUP INP A0P P1D P1DB VDD VSS gd_tg
+XsuUN INN A0N P1D P1DB VDD VSS gd_tg
+XsuX1P X1P A1P P1D P1DB VDD VSS gd_tg
+XsuX1N X1N A1N P1D P1DB VDD VSS gd_tg
+XsuX2P X2P A2P P1D P1DB VDD VSS gd_tg
+XsuX2N X2N A2N P1D P1DB VDD VSS gd_tg
 
 * summer weights a0 : a1 : a2 = 1 : 2/c1 : 1/(c1 c2)
-* About 4 pF a side, so the StrongARM's kickback onto the floating sum nodes stays a few mV.
-XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85 $ 128 fF, the smallest weight
-XCa0N SN A0N sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
-XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ 1.6 pF = 12.5 a0
-XCa1N SN A1N sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
-XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=33.67 l=33.67 $ 2.29 pF = 17.9 a0
-XCa2N SN A2N sky130_fd_pr__cap_mim_m3_1 w=33.67 l=33.67
+XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 16 fF, the smallest weight
+XCa0N SN A0N sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
+XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF = 12.5 a0
+XCa1N SN A1N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81 $ 286 fF = 17.9 a0
+XCa2N SN A2N sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81
 
 * summer reset after the decision (P2D): branch plates shorted in pairs, sum nodes to VCMO
 XsrU A0P A0N P2D P2DB VDD VSS gd_tg
@@ -114,6 +115,12 @@ CwX2P X2P VSS 10f
 CwX2N X2N VSS 10f
 CwSP SP VSS 4f
 CwSN SN VSS 4f
+CwA0P A0P VSS 2f
+CwA0N A0N VSS 2f
+CwA1P A1P VSS 8f
+CwA1N A1N VSS 8f
+CwA2P A2P VSS 10f
+CwA2N A2N VSS 10f
 CwP1 P1 VSS 20f
 CwP2 P2 VSS 20f
 CwP1D P1D VSS 15f

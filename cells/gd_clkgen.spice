@@ -71,15 +71,13 @@ Xidpbn DPB DP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xidnbp DNB DN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xidnbn DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* strobe, high from P1 falling until P2D rises
-* The StrongARM is precharged again at P2D, before the summer reset moves its inputs, and the
-* SR latch holds D through the rest of phase 2.
+* strobe, high from P1 falling through phase 2
+* The StrongARM is precharged again only when P1 rises, after CLK rising has sampled BS and long after the DAC
+* has used D, because the precharge edge can upset the SR latch.
 Xnstp1 SN P1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xnstp2 SN EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xnstp3 SN P2DB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xnstn1 nst_1 P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnstn2 nst_2 EN nst_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xnstn3 SN P2DB nst_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xnstn2 SN EN nst_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xistp STROBE SN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xistn STROBE SN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gd_clkgen

@@ -46,12 +46,13 @@ outputs back to VCMO plus that 7 mV. The replica sink of gd_ota is now 5% wider 
 the preset current under 0.5 uA a side at every corner, and the fast ladder has four times the units in
 parallel (under 2 kohm at the taps). wake at tt then gave 1.5 us, and 1.5 to 1.7 us over five mismatch samples.
 
-## Comparator dead zone from kickback onto the summer
+## Comparator dead zone from kickback onto the floating summer
 
 With the decisions resolved, tran_sine at tt gave 32.1 dB, against 42.6 dB for an ideal loop on the same
-record, and the bit stream carried 15 dB too much noise from 8 to 64 kHz. The StrongARM strobed onto sum nodes
-of about 0.5 pF that float once the summer switches open, and pulled their common mode down by 0.44 V with a
-differential kick of about 30 mV that depends on the decision. A model of the loop with decisions that are
-random or held within 20 to 40 mV of the threshold gives the same spectrum. The summer capacitors are now
-eight times larger (about 4 pF a side) and the StrongARM input pair half as wide, which divides the kick by
-sixteen.
+record, and the bit stream carried 15 dB too much noise from 8 to 64 kHz. A model of the loop whose decisions
+are random or held within 20 to 40 mV of the threshold gives the same spectrum. The summer branches opened at
+P1 falling, the same edge that strobes the StrongARM, so the sum nodes and every branch plate floated together
+with only their parasitics to ground, and the StrongARM's few femtocoulombs of kickback moved them by 0.15 V in
+common mode and up to 80 mV differentially. Eight times larger summer capacitors did not help, since the
+floating network's capacitance to ground stayed small. The branches now open at P1D, after the decision, so
+the OTAs and the input source absorb the kick. The StrongARM input pair is also half as wide.
