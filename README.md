@@ -37,7 +37,61 @@ so the ±0.5 V full scale is 80% of the DAC level.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of this tree (`make signoff`, as run by CI), on the schematic:
+hand-written transistor netlists with junction areas and estimated wire loads, no layout yet. Each entry is the
+worst value at that corner, and the last column is the worst of the mismatch samples at tt. The transistor runs
+are noiseless transients, so tran_sine and tran_dc show quantisation, distortion and settling only; noise will
+be estimated from .noise in the model. Rows of the specification that need the model, the sequencer's own
+bench or its flow are not built yet and are listed in signoff/pending. The rows named review_* are our own
+and hold the covers of the design review (doc/design_review.rst).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
+|---|---|---|---|---|---|---|
+| main_sine | ≥ 40 dB | 44.76 |  |  |  |  |
+| main_dc | ≤ 1.0 % | 0.0024 | 0.0024 | 0.0024 | 0.0024 |  |
+| wake_up | ≤ 10 us | 1.515 | 2.277 | 1.608 | 0.784 |  |
+| wake_up_mismatch | ≤ 10 us |  |  |  |  | 1.636 |
+| i_active | ≤ 80 uA | 61.52 |  |  |  |  |
+| i_pd | ≤ 2 uA | 0.0541 | 0.04131 | 0.0562 | 0.6163 |  |
+| ota1_gain | ≥ 55 dB | 69.02 | 67.94 | 60.19 | 66.4 |  |
+| ota1_pm | ≥ 60 deg | 88.26 | 89.24 | 89.15 | 87.5 |  |
+| int1_settle | ≤ 0.8 us | 0.3506 | 0.4726 | 0.3956 | 0.2699 |  |
+| moscap_cv | ≤ 10 % | 1.953 | 2.656 | 3.198 | 1.575 |  |
+| moscap_overdrive | ≥ 0.1 V | 0.4393 | 0.2672 | 0.3887 | 0.6207 |  |
+| ota1_cm_pm | ≥ 45 deg | 84.49 | 82.96 | 85.63 | 84.67 |  |
+| ota2_pm | ≥ 60 deg | 87.32 | 88.2 | 88.6 | 85.86 |  |
+| ota2_cm_pm | ≥ 45 deg | 79.16 | 78.9 | 81.18 | 79.04 |  |
+| bias_start | ≤ 10 us | 0 | 0 | 0 | 0 |  |
+| review_o1_tg | ≤ 50 kohm |  | 29.14 | 13.1 |  |  |
+| review_o1_boot | ≤ 50 kohm |  | 0.2201 | 0.3234 |  |  |
+| review_o1_nlvt | ≤ 50 kohm |  | 1.474 | 2.196 |  |  |
+| review_o1_plvt | ≤ 50 kohm |  | 5.355 | 5.619 |  |  |
+| review_o1_vrefn | ≤ 50 kohm |  | 2.432 | 3.206 |  |  |
+| review_o1_vrefp | ≤ 50 kohm |  | 4.069 | 4.665 |  |  |
+| review_o2_decide | ≥ 1  |  | 1 |  |  |  |
+| review_o2_time | ≤ 20 ns |  | 1.044 |  |  |  |
+| review_o2_margin | ≥ 0 ns |  | 161.5 |  |  |  |
+| review_o3_ota1 | ≥ 0 V | 0.05255 | 0.04173 | 0.03962 | 0.06166 |  |
+| review_o3_ota2 | ≥ 0 V | 0.05255 | 0.04173 | 0.03961 | 0.06166 |  |
+| review_l5_overdrive | ≥ 0.1 V | 0.3893 | 0.2172 | 0.3387 | 0.5707 |  |
+| review_l4_bs | ≤ 0.18 V | 4.593e-07 | 5.906e-08 | 3.491e-06 | 0.00016 |  |
+| review_l4_ready | ≤ 0.18 V | 3.487e-05 | 2.241e-05 | 3.157e-05 | 5.541e-05 |  |
+
+main_dc gives the same 0.0024% at every corner because the noiseless loop, with decisions that follow the
+summer's sign, produces the same bit pattern for a 0.3 V input at every corner. The mismatch samples move it
+(0.06 to 0.67%). bias_start reads 0 because the bias is already within 2% when the supply ramp ends. The
+active current is 61.5 uA at tt (87 uA at ff_hot, where no row applies).
+
+![tran_sine at tt](doc/tran_sine_tt.png)
+
+The sine record at tt: 537 bits after READY, sinc3 decimation by 16 to a 16 kHz band, 44.8 dB SNDR, with
+an ideal second-order loop giving 42.6 dB on a record of this length (made by scripts/plots.py from the
+sign-off run's waveforms).
+
+![wake at tt](doc/wake_tt.png)
+
+Wake-up at tt with PD falling 20 ns after CLK rising: the preset holds both output common modes at VCMO from
+PD falling, and the bias settles within 2 us (scripts/plots.py, same run).
 
 ## Pins
 
@@ -82,24 +136,26 @@ Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. On
 
 ## CPU budget
 
-A whole-circuit transient costs about 2.3 s of one core a clock at tt (2.3 to 2.8 s in the first whole
-sign-off run, with eight runs sharing the eight cores), because the StrongARM and the flip-flops need a
-5 ns maximum step and 1 ns points through every decision. The 16-clock timing run at tt, from PD falling to
-the tenth clock after READY, took 42 s of which 3 s is loading the models. The long benches follow from it:
+A whole-circuit transient costs about 3 s of one core a clock at tt. The StrongARM and the flip-flops need a
+5 ns maximum step, 1 ns points after every CLK edge and reltol = 1e-4 (doc/failures.md), and every one of the
+roughly 480 transistors is a BSIM4 device. The 16-clock timing run at tt (benches/timing16.sp, PD falling, six
+clocks of wake-up and sixteen converting) took 67 s, of which 3 s is loading the models. The long benches
+follow from it, with the times that the CI run above took with eight runs sharing eight cores:
 
-| bench | clocks a run | runs | core-minutes |
+| bench | clocks a run | runs | seconds a run |
 |---|---|---|---|
-| tran_dc | 285 | 4 corners and 3 mismatch samples | 80 |
-| wake | 4 cases of 30 | 4 corners and 5 mismatch samples | 51 |
-| tran_sine | 560 (512 kept after READY) | tt | 22 |
-| pd | 42 | 4 corners | 7 |
-| block benches | | | 4 |
+| tran_dc | 285 | 4 corners and 3 mismatch samples | 920 |
+| wake | 4 cases of 30 | 4 corners and 5 mismatch samples | 460 |
+| tran_sine | 560 (537 kept after READY) | tt | 1780 |
+| pd | 42 | 4 corners | 95 |
+| block benches | | | 1 to 70 |
 
-That is about 165 core-minutes. signoff runs eight simulations at a time, so the first whole run on eight
-cores took 22 minutes for its spec check, set by the sine record, and CI takes about 25 minutes in all. On
-two cores the same work takes about 85 minutes. The sine record was chosen as the longest that keeps the
-eight-core run near the sine bench's own length: 512 clocks after READY give 29 sinc3 outputs at a 32 kHz
-rate, so SNDR is measured in a 16 kHz band.
+That is about 3.6 core-hours at the speed of eight runs sharing eight cores. signoff runs eight simulations at
+a time and starts the sine record first, so the spec check took 30 minutes on eight cores, set by the sine
+record, and the whole of CI 34 minutes. On two cores the same work is projected at 100 to 110 minutes, at or
+over the plan's 100, and has not been run. The sine record is the shortest that
+gives enough sinc3 outputs for the fit: 537 bits give 31 outputs at 32 kHz, so SNDR is measured in a 16 kHz
+band.
 
 ## Files
 

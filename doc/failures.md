@@ -18,15 +18,16 @@ constant flips the sign of the growing mode instead of following it. A 5 ns maxi
 after each CLK edge cured the flip-flops, but the first whole sign-off run still gave 16.9 dB in tran_sine:
 about one decision in five went against a summer output of up to 0.1 V, and the loop ran with bursts of wrong
 bits. Points every 20 ps through the decision window fixed the decisions at nearly twice the run time;
-reltol = 1e-4 fixed them at 35% more. The whole-circuit decks now use reltol = 1e-4, and the only decisions
-left against the summer's sign are within the 20 mV that the StrongARM's kickback puts on the floating summer
-nodes, which the loop shapes like any quantiser offset.
+reltol = 1e-4 fixed them at 35% more run time. The whole-circuit decks now use reltol = 1e-4.
 
-## StrongARM state lost when the summer was reset
+## Strobe ended at P2D put the precharge on the DAC edge
 
-The StrongARM was kept evaluating through phase 2 while P2D reset the summer, which swings both comparator
-inputs to VCMO. In runs with long steps the held decision flipped at that edge. The strobe now ends at P2D,
-so the StrongARM is precharged before its inputs move and the SR latch holds D for the DAC.
+To keep the StrongARM from holding its decision while the P2D summer reset moved its inputs, the strobe was
+made to end at P2D. Its precharge edge can upset the NAND SR latch: as the low output rises, the cross-coupled
+NMOS pulls the other output down while the tail still conducts. At P2D that flipped D just as DP and DN
+decoded it, so the DAC fed back the wrong bit in many cycles. The strobe ends at P1 rising again, when D is
+needed by neither the DAC nor BS, and with the decisions resolved as above the held decision survives the
+summer reset.
 
 ## Deep-n-well diode given in the wrong units
 
@@ -53,6 +54,8 @@ record, and the bit stream carried 15 dB too much noise from 8 to 64 kHz. A mode
 are random or held within 20 to 40 mV of the threshold gives the same spectrum. The summer branches opened at
 P1 falling, the same edge that strobes the StrongARM, so the sum nodes and every branch plate floated together
 with only their parasitics to ground, and the StrongARM's few femtocoulombs of kickback moved them by 0.15 V in
-common mode and up to 80 mV differentially. Eight times larger summer capacitors did not help, since the
-floating network's capacitance to ground stayed small. The branches now open at P1D, after the decision, so
-the OTAs and the input source absorb the kick. The StrongARM input pair is also half as wide.
+common mode and up to 80 mV differentially. Eight times larger summer capacitors were tried and dropped,
+since the floating network's capacitance to ground stayed small. The branches now open at P1D, after the
+decision, so the OTAs and the input source absorb the kick, and the StrongARM input pair is half as wide.
+The strobe ending at P2D (above) flipped further decisions in the same runs. With both fixed, a 60-clock sine
+run at tt decided +1 for every summer output down to +6.5 mV and -1 for every one up to -1.8 mV.
