@@ -16,15 +16,20 @@ RATIO = 16
 SKIPPED = 16
 
 
-def sine_figures(data, vdd):
-    """SNDR, fitted amplitude in full scales and the number of bits taken after READY."""
+def kept_bits(data, vdd):
+    """The bits from SKIPPED clocks after READY rose to the end of the record."""
     time = data["time"]
     ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
     if len(ready) == 0:
         raise ValueError("READY never rose")
     edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
     first = int((edges < ready[0]).sum()) + SKIPPED
-    bits = bitstream.sample_bits(time, data["v(clk)"], data["v(bs)"], vdd / 2, first=first)
+    return bitstream.sample_bits(time, data["v(clk)"], data["v(bs)"], vdd / 2, first=first)
+
+
+def sine_figures(data, vdd):
+    """SNDR, fitted amplitude in full scales and the number of bits taken after READY."""
+    bits = kept_bits(data, vdd)
     samples = decimate.sinc3_decimate(bits, RATIO)
     cycles = INPUT / CLOCK * RATIO
     amplitude, _, _, _ = sine.fit(samples, cycles)

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import tran_sine_post, wake
-from measure import bitstream, decimate, sine, waveform
+from measure import decimate, sine, waveform
 
 VDD = 1.8
 
@@ -23,11 +23,7 @@ VDD = 1.8
 def sine_plot(run, output):
     """Decimated output of the transistor sine run with its fitted sine, and the bit-stream spectrum."""
     data = waveform.read_wrdata(run / "tran_sine.txt", ["v(clk)", "v(bs)", "v(ready)"])
-    time = data["time"]
-    ready = bitstream.rising_crossings(time, data["v(ready)"], VDD / 2)[0]
-    edges = bitstream.rising_crossings(time, data["v(clk)"], VDD / 2)
-    first = int((edges < ready).sum()) + tran_sine_post.SKIPPED
-    bits = bitstream.sample_bits(time, data["v(clk)"], data["v(bs)"], VDD / 2, first=first)
+    bits = tran_sine_post.kept_bits(data, VDD)
     samples = decimate.sinc3_decimate(bits, tran_sine_post.RATIO) * tran_sine_post.REFERENCE
     cycles = tran_sine_post.INPUT / tran_sine_post.CLOCK * tran_sine_post.RATIO
     amplitude, phase, offset, _ = sine.fit(samples, cycles)

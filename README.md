@@ -43,7 +43,8 @@ worst value at that corner, and the last column is the worst of the mismatch sam
 are noiseless transients, so tran_sine and tran_dc show quantisation, distortion and settling only; noise will
 be estimated from .noise in the model. Rows of the specification that need the model, the sequencer's own
 bench or its flow are not built yet and are listed in signoff/pending. The rows named review_* are our own
-and hold the covers of the design review (doc/design_review.rst).
+and hold the covers of the design review (doc/design_review.rst). The table is made from the run's
+spec/values.csv by scripts/results_table.py.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
 |---|---|---|---|---|---|---|
