@@ -3,8 +3,8 @@
 
 import argparse
 import csv
-import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,17 +13,14 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 def limits(config):
     """{row: (bound text, unit)} from the [[spec]] tables of a configuration and the files it includes."""
-    text = config.read_text()
-    for included in re.findall(r'^include\s*=\s*"([^"]+)"', text, re.M):
-        text += "\n" + (ROOT / included).read_text()
-    rows = {}
-    for header, block in re.findall(r"^(\[\[?[\w.]+\]\]?)\s*$(.*?)(?=^\[|\Z)", text, flags=re.M | re.S):
-        if header != "[[spec]]":
-            continue
-        fields = dict(re.findall(r'^(\w+)\s*=\s*"?([^"\n]*)"?\s*$', block, re.M))
-        bound = f"≥ {fields['min']}" if "min" in fields else f"≤ {fields['max']}"
-        rows[fields["name"]] = (bound, fields.get("unit", ""))
-    return rows
+    spec = []
+    files = [config]
+    while files:
+        data = tomllib.loads(files.pop().read_text())
+        spec += data.get("spec", [])
+        files += [ROOT / data["include"]] if "include" in data else []
+    return {row["name"]: (f"≥ {row['min']}" if "min" in row else f"≤ {row['max']}", row.get("unit", ""))
+            for row in spec}
 
 
 def table(values, bounds):
