@@ -114,14 +114,10 @@ cdnb dnb 0 30f
 .ic v(a0p)={vin} v(a0n)={vin} v(a1p)={vcmo} v(a1n)={vcmo} v(a2p)={vcmo} v(a2n)={vcmo}
 .ic v(sp)={vcmo} v(sn)={vcmo}
 
-* The branch plates float in pairs through every reset, so nothing in the circuit sets their common mode.
-* They start at the levels that the branches drive, as after many clocks, with the sum nodes on VCMO.
-.ic v(a0p)={vin} v(a0n)={vin} v(a1p)={vcmo} v(a1n)={vcmo} v(a2p)={vcmo} v(a2n)={vcmo}
-.ic v(sp)={vcmo} v(sn)={vcmo}
-
-* the latch regeneration needs reltol = 1e-4 to be followed
+* the latch regeneration needs reltol = 1e-4 to be followed; at tt, step limits of 0.05, 0.2 and 0.5 ns gave
+* the same decisions and decision times, and 0.2 ns takes a third of the run time of 0.05 ns
 .option reltol=1e-4
-.tran 0.01n {tfirst+9*tclk} 0 0.05n
+.tran 0.01n {tfirst+9*tclk} 0 0.2n
 .save v(strobe) v(d) v(p1) v(p2) v(p2d) v(sp) v(sn)
 
 .control

@@ -1,8 +1,9 @@
 gardelta power-down entered from a running burst
 .include cells/gardelta.spice
 
-* PD falls at 2.07 us, the macro converts a 0.2 V input, PD rises at 40 us with CLK still running
-.param vcm=0.9 vin=0.2 tclk=1.953125u tstart=0.1u tpd=2.0731u tpdon=40u
+* PD falls at 2.07 us, the macro converts a 0.2 V input, PD rises at 20 us with CLK still running, four
+* clocks after READY rose
+.param vcm=0.9 vin=0.2 tclk=1.953125u tstart=0.1u tpd=2.0731u tpdon=20u
 .param vhalf={0.5*vdd}
 .csparam vhalf={vhalf}
 
@@ -11,21 +12,21 @@ Vinn inn_s 0 {vcm - vin/2}
 Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0 {tpdon} 0 {tpdon + 2n} {vdd})
 .include benches/gardelta_bench.inc
 
-* the current is averaged over ten whole clocks, 20 us after PD rises
-.option klu reltol=1e-4
-.tran 5n 82u
+* the current is averaged over ten whole clocks, from 12 us after PD rises
+.option klu reltol=1e-4 abstol=1e-10 vntol=1e-5
+.tran 5n 52u 0 20n
 .control
 save v(bs) v(ready) i(vdd)
 run
-meas tran ready_burst_v max v(ready) from=30u to=40u
+meas tran ready_burst_v max v(ready) from=14u to=20u
 * the power-down levels mean nothing unless the burst was running
 if ready_burst_v < vhalf
   echo "error: READY did not rise during the burst"
   quit 1
 end
-meas tran i_pd_avg avg i(vdd) from=61.5625u to=81.09375u
-meas tran bs_pd_max_v max v(bs) from=41u to=82u
-meas tran ready_pd_max_v max v(ready) from=41u to=82u
+meas tran i_pd_avg avg i(vdd) from=32u to=51.53125u
+meas tran bs_pd_max_v max v(bs) from=21u to=52u
+meas tran ready_pd_max_v max v(ready) from=21u to=52u
 * magnitudes, since a level a few nV below VSS would meet a maximum only by its sign
 let i_pd_ua = abs(i_pd_avg) * 1e6
 let bs_pd = abs(bs_pd_max_v)

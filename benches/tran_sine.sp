@@ -2,15 +2,17 @@ gardelta transistor sine conversion
 .include cells/gardelta.spice
 
 * -3 dBFS (0.354 V peak differential) at 3 kHz, PD falls 20 ns after the second CLK rising edge
-.param vcm=0.9 vpeak=0.354 fin=3k tclk=1.953125u tstart=0.1u tpd=2.0731u nclk=560
+* 384 clocks keep 361 bits after READY and the 16 skipped clocks, 20 sinc3 outputs for the fit. Cut from the
+* first 256 to 537 kept bits of a 560-clock record at tt, the SNDR came out between 42.1 and 42.8 dB.
+.param vcm=0.9 vpeak=0.354 fin=3k tclk=1.953125u tstart=0.1u tpd=2.0731u nclk=384
 
 Vinp inp_s 0 SIN({vcm} {vpeak/2} {fin})
 Vinn inn_s 0 SIN({vcm} {-vpeak/2} {fin})
 Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 .include benches/gardelta_bench.inc
 
-.option klu reltol=1e-4
-.tran 5n {tstart + nclk*tclk}
+.option klu reltol=1e-4 abstol=1e-10 vntol=1e-5
+.tran 5n {tstart + nclk*tclk} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames

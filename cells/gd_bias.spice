@@ -21,9 +21,10 @@ XRC4 NR3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12.5
 Xpcl PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xncl NBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* OTA bias sinks, twice the core branch
-Xib1 IB1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xib2 IB2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OTA bias sinks, 2.3 times the core branch
+* At twice the core branch IB1 fell to 1.89 uA at ss_cold, under the 2 uA that the OTAs are sized for.
+Xib1 IB1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=2 m=2 ad=0.667 as=0.667 pd=5.18 ps=5.18
+Xib2 IB2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=2 m=2 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 * run detector
 * A quarter-scale replica of the degenerated core device sinks a quarter of the core current,

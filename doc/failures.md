@@ -80,10 +80,13 @@ decision of the StrongARM now sets reltol = 1e-4.
 
 Driven through the real summer (Ca0 to Ca2 behind gd_tg, the P2D resets) by gd_clkgen's phases, gd_comp
 alternated its decision every clock at +-1 mV at tt, ss_hot and ff_hot, and took repeated 0.1 mV inputs wrong at
-ss_cold, while it decided right at 3 mV and 10 mV. It stays so at reltol = 1e-5 with a 10 ps step and with Gear,
-and the comparator sized before the offset fix does the same, so it is the circuit's own memory of its last
-decision through the summer's kickback and reset. The old bench fed the comparator from a grounded 200 fF and
-could not see it. No fix is in yet, and review_o2_decide is listed as unmet.
+ss_cold, while it decided right at 3 mV and 10 mV. It stayed so at reltol = 1e-5 with a 10 ps step and with Gear.
+The cause was the NAND set-reset latch, which took OM and OP directly: its PMOS on the side of the last decision
+has its drain at VSS, the other one has source and drain at VDD, so the two outputs carried loads that differ by
+a few fF as they fall, and the less loaded side won against 1 mV. Inverters now stand between the StrongARM and
+a NOR latch, so each output carries the same load whatever the latch holds. Their NMOS is the wider, since with
+equal inverters D glitched to 0.6 V while OM and OP both dipped to 0.75 V at the strobe. comp_decide then
+decided all nine inputs (+-1 mV and +-0.1 mV) right at the four corners (signoff sim, schematic).
 
 ## Current meter ringing under trapezoidal steps
 
@@ -123,3 +126,12 @@ The first non-overlap logic for gd_bootsw (series stacks and long-L inverters) o
 0.4 V, and with the bottom plate floating the charge of XG raised TOP 2.05 V above GATE. Split series switches,
 an RC delay and MIM-loaded gate nodes fixed both. The start-up device of gd_bias at l = 4 delayed BIASOK by
 0.4 us at ss_cold and moved READY a clock later in one case, so it is l = 1.
+
+## Bootstrap switch over 1.98 V at ff_hot
+
+bootsw_stress found 2.002 V between XG and the CK pin (P1D) of Xxd1: XG sits at VDD in the off phase while
+P1D undershoots VSS by 23 mV as P2 falls at the other clock edge. Swapping the two series devices, so that the
+device on the local CKBNL met XG, gave 2.007 V between XG and VSS instead: CKBNL's rising edge then coupled XG
+above TOP at turn-on. Gating both series devices from local nodes (CKBN and CKBNL) gave 2.021 V on the same
+pair. Neither went in; the cell is as it was, and review_bootsw_stress stays listed as unmet with 2.002 V.
+
