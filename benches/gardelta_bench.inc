@@ -26,9 +26,8 @@ Cready ready 0 20f
 * Trapezoidal steps longer than twice a latch's regeneration time constant flip the sign of its growing
 * mode, which gives wrong StrongARM decisions and flip-flop states. This unconnected comb forces 1 ns
 * points after each CLK edge, and the decks tighten reltol to 1e-4 so that the steps inside a decision
-* follow the regeneration. Between the edges the decks allow 20 ns steps, abstol = 0.1 nA and vntol = 10 uV:
-* in the 22-clock timing16 run at tt these gave the same bits as 5 ns steps and the default tolerances, the
-* integrator outputs within 20 uV at every phase end, and a quarter fewer solver iterations.
+* follow the regeneration. The decks keep a 5 ns maximum step between the edges: with 20 ns the latched
+* StrongARM flipped at the P2D edge in long runs (doc/failures.md).
 Vcomb comb 0 PWL(0n 0 1n 0.001 2n 0 3n 0.001 4n 0 5n 0.001 6n 0 7n 0.001 8n 0 9n 0.001 10n 0 11n
 + 0.001 12n 0 13n 0.001 14n 0 15n 0.001 16n 0 976.5625n 0.001 977.5625n 0 978.5625n 0.001 979.5625n
 + 0 980.5625n 0.001 981.5625n 0 982.5625n 0.001 983.5625n 0 984.5625n 0.001 985.5625n 0 986.5625n

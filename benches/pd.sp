@@ -13,8 +13,8 @@ Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0 {tpdon} 0 {tpdon + 2n} {vdd})
 .include benches/gardelta_bench.inc
 
 * the current is averaged over ten whole clocks, from 12 us after PD rises
-.option klu reltol=1e-4 abstol=1e-10 vntol=1e-5
-.tran 5n 52u 0 20n
+.option klu reltol=1e-4
+.tran 5n 52u
 .control
 save v(bs) v(ready) i(vdd)
 run

@@ -52,10 +52,7 @@ def dc_figures(data, vdd, level=INPUT):
 
 def mean_between(time, value, start, stop):
     """Time average of a piecewise-linear waveform from start to stop."""
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
-    return float(np.trapezoid(values, points) / (stop - start))
+    return waveform.integral(time, value, start, stop) / (stop - start)
 
 
 def swings(data, vdd):

@@ -50,15 +50,9 @@ def ready_time(data, vdd):
 
 def wake_charge(data, t_pd, t_ready):
     """Charge drawn from VDD between PD falling and READY rising, in coulombs."""
-    time = data["time"]
-    if not time[0] <= t_pd < t_ready <= time[-1]:
-        raise ValueError("PD falling and READY rising are not both inside the record")
-    inside = (time > t_pd) & (time < t_ready)
-    points = np.concatenate(([t_pd], time[inside], [t_ready]))
-    current = -data["i(vdd)"]
-    values = np.concatenate(([np.interp(t_pd, time, current)], current[inside],
-                             [np.interp(t_ready, time, current)]))
-    return float(np.trapezoid(values, points))
+    if not t_pd < t_ready:
+        raise ValueError("READY rose before PD fell")
+    return -waveform.integral(data["time"], data["i(vdd)"], t_pd, t_ready)
 
 
 def wake_time(data, vdd, t_pd):

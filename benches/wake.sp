@@ -9,8 +9,8 @@ Vinn inn_s 0 {vcm - vin/2}
 Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 .include benches/gardelta_bench.inc
 
-.option klu reltol=1e-4 abstol=1e-10 vntol=1e-5
-.tran 5n {tstop} 0 20n
+.option klu reltol=1e-4
+.tran 5n {tstop}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -177,11 +177,15 @@ Xbprc PBR FASTLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122
 * its 1/gm to hold VCMO within 5 mV, so a PMOS output stage gives the gain.
 Xbot NTO NBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * long narrow pair for a low gm, which keeps the loop stable with the preset MOSCAPs on the output
-Xboa MIRO VCMO NTO VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbob XO TAPO NTO VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbpa MIRO MIRO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbpb XO MIRO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output stage at 7 times a mirror device's current and width, so XO sits at MIRO
+* The mirror runs in weak inversion with about four times the pair's gm, so its mismatch dominates the
+* offset, which the preset leaves on the output common mode. At w = 4, l = 2 (pair w = 1, l = 8) one of
+* five mismatch samples held the outputs 29 mV under VCMO in reset and took 9.98 us to wake, so both
+* pairs have four times that area now.
+Xboa MIRO VCMO NTO VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbob XO TAPO NTO VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbpa MIRO MIRO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbpb XO MIRO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* output stage at 7 times a mirror device's current and W/L, so XO sits at MIRO
 Xbo2 OUTO XO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
 Xbos OUTO NBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCC XO ZO sky130_fd_pr__cap_mim_m3_1 w=42 l=42

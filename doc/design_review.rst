@@ -129,7 +129,9 @@ shows the change.
        and t_start was clamped to 0.
      - A second case restarts the core from zero current at full VDD (PD pulsed), IB1 and IB2 are loaded by
        gd_ota's reference, the time is printed without the clamp, and the final IB1 is held to the 2 to
-       5 uA window of the design by row review_bias_ib1.
+       5 uA window of the design by row review_bias_ib1. The row showed IB1 at 1.89 uA at ss_cold, so the
+       OTA sinks now mirror 2.3 times the core branch instead of twice it (2.22 to 4.46 uA over the four
+       corners, signoff sim bias_start on the schematic).
      - The planted fault fault_circuit (the start-up device's gate on SENSE instead of SENSEB) fails
        bias_start.
    * - R3
@@ -137,15 +139,17 @@ shows the change.
      - tran_dc prints the peak x1 and x2 excursion of each side about its mean common mode at the phase ends,
        and a running sinc3 noise figure against an ideal second-order loop fed the same input.
      - rows swing_x1, swing_x2 (every corner) and swing_x1_mismatch, swing_x2_mismatch (three samples) against
-       the MOSCAP window of 0.1 V, printed without gating until the loop is rescaled (signoff/pending); tests in
-       tests/test_benches.py.
+       the MOSCAP window of 0.1 V; tests in tests/test_benches.py. The crossings where x1 or x2 leave the
+       window (doc/crossings.md) are listed in signoff/pending as crossing_swing.
    * - R4
      - comp_decide drove gd_comp through 1 kOhm into a grounded 200 fF, so kickback cleared in 0.2 ns and
        rows review_o2_* could not see the dead zone of doc/failures.md.
      - comp_decide drives the comparator through the real summer (Ca0 to Ca2 behind gd_tg on P1D, the P2D
        resets) with gd_clkgen's phases, at 1 mV and 0.1 mV of both signs.
-     - rows review_o2_decide, review_o2_time and review_o2_margin at all four corners; review_o2_decide now
-       fails at every corner and is listed unmet (doc/failures.md).
+     - rows review_o2_decide, review_o2_time and review_o2_margin at all four corners. review_o2_decide
+       failed at every corner: the NAND latch loaded OM and OP by its own state, and the decision toggled at
+       1 mV (doc/failures.md). With inverters and a NOR latch behind the StrongARM it decides all nine inputs
+       right at the four corners.
    * - R5
      - pd passed without READY rising in the burst; the sine fit divided its residual by N - 3; moscap_cv
        used ideal buffers; switch_ron used sizes other than the top level's and left out gd_cmfb's switches.
@@ -169,4 +173,5 @@ shows the change.
        gd_bias's run detector had no path to lower SENSE; three comments claimed what the devices do not do.
      - Non-overlapping internal edges in gd_bootsw, a static pull-down on SENSE, true comments.
      - bootsw_stress at ff_hot against 1.98 V across any terminal pair: 2.002 V, from a 23 mV undershoot of
-       the P1D pin, listed unmet in signoff/pending.
+       the P1D pin. Two more arrangements of the XG pull-down gave 2.007 and 2.021 V (doc/failures.md); the
+       row carries the three attempts and is listed unmet in signoff/pending.

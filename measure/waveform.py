@@ -1,4 +1,4 @@
-"""Reading ngspice output."""
+"""Reading ngspice output, and integrals of its piecewise-linear waveforms."""
 
 import math
 
@@ -55,3 +55,13 @@ def read_wrdata(path, names):
     for name in names:
         result[name] = data[:, columns[name.lower()]]
     return result
+
+
+def integral(time, value, start, stop):
+    """Integral of a piecewise-linear waveform from start to stop, both inside the record."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the span {start:g} to {stop:g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, points))

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure import waveform
 from measure.waveform import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -48,3 +49,23 @@ def test_repeated_time_keeps_last_row():
 def test_time_going_backwards_raises():
     with pytest.raises(ValueError, match="backwards"):
         read_wrdata(CASES / "wrdata_backwards.txt", ["v(a)"])
+
+
+def test_integral_of_a_ramp_between_grid_points():
+    # v = 2 t on a coarse grid: from 0.25 to 1.5 the integral is 1.5^2 - 0.25^2
+    time = np.array([0.0, 1.0, 2.0])
+    assert waveform.integral(time, 2 * time, 0.25, 1.5) == pytest.approx(2.1875)
+
+
+def test_integral_keeps_its_sign_and_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, -4.0, -4.0])
+    assert waveform.integral(time, value, 1.0, 3.0) == pytest.approx(-6.0)
+    with pytest.raises(ValueError, match="record"):
+        waveform.integral(time, value, 3.0, 1.0)
+
+
+def test_integral_outside_the_record_fails():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(ValueError, match="record"):
+        waveform.integral(time, time, 0.5, 1.5)

@@ -155,8 +155,8 @@ one, and below 0.85 V the MOSCAP overdrive at ss_cold starts to shrink towards i
 
 PD high holds gd_seq in reset, turns off the bias and both OTAs and stops every phase, so the CMFB
 capacitors keep their charge. When PD falls the preset acts at once: the virtual grounds are tied to VCMI,
-both outputs of each OTA to VCMO through a low-impedance ladder that is on only in reset, and each CMFB
-control to its nominal level. gd_seq releases on BIASOK, raises CLKEN two clocks later, holds RST two more
+both outputs of each OTA to VCMO, which two small buffers enabled only in reset copy from the unloaded ladder
+taps, and each CMFB control to its nominal level. gd_seq releases on BIASOK, raises CLKEN two clocks later, holds RST two more
 clocks and raises READY on the clock after RST falls.
 
 ## Running it

@@ -135,3 +135,13 @@ device on the local CKBNL met XG, gave 2.007 V between XG and VSS instead: CKBNL
 above TOP at turn-on. Gating both series devices from local nodes (CKBN and CKBNL) gave 2.021 V on the same
 pair. Neither went in; the cell is as it was, and review_bootsw_stress stays listed as unmet with 2.002 V.
 
+
+## Longer steps flipped the latched comparator
+
+To bring CI's CPU time down, the whole-circuit decks were given a 20 ns maximum step, abstol = 0.1 nA and
+vntol = 10 uV. In the 22-clock timing16 run at tt they gave the same bits as before, with the integrator
+outputs within 20 uV at every phase end and a quarter fewer solver iterations. In the next CI run main_sine
+fell to 12.2 dB and tran_dc at tt showed bursts of up to ten wrong bits. A 190-clock tran_dc at tt found the
+cause: about 60 ns after a correct decision, at the P2D edge, the latched StrongARM flipped while STROBE was
+still high, so D changed before the DAC used it. The same 190 clocks with the 5 ns step and the default
+tolerances gave no flip, with the same comparator. The decks keep the 5 ns step and the default tolerances.
