@@ -48,7 +48,7 @@ def sine_plot(run, output):
     bottom.set_xlabel("frequency (kHz)")
     bottom.set_ylabel("bit stream, dB to the tone")
     bottom.set_ylim(-100, 5)
-    figure.suptitle("tran_sine at tt, schematic, noiseless transient", fontsize=10)
+    figure.suptitle("tran_sine at tt, gd_int1 extracted, the rest schematic, noiseless transient", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -68,7 +68,7 @@ def wake_plot(run, output):
     bottom.set_xlabel("time from PD falling (us)")
     for axis in (top, bottom):
         axis.set_xlim(-1, 30)
-    figure.suptitle("wake at tt, PD falling 20 ns after CLK rising, schematic", fontsize=10)
+    figure.suptitle("wake at tt, PD falling 20 ns after CLK rising, gd_int1 extracted, the rest schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

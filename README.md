@@ -37,64 +37,81 @@ so the ±0.5 V full scale is 80% of the DAC level.
 
 ## Results
 
-The table below is still the one from the sign-off run before the drawn core, the reset buffers, OTA 2's
-own size and the larger comparator went in; it has not been made again from a whole run of this tree. Every
-figure in it comes from that earlier run (`make signoff`, as run by CI), on the schematic:
-hand-written transistor netlists with junction areas and estimated wire loads, no layout yet. Each entry is the
-worst value at that corner, and the last column is the worst of the mismatch samples at tt. The transistor runs
-are noiseless transients, so tran_sine and tran_dc show quantisation, distortion and settling only; noise will
-be estimated from .noise in the model. Rows of the specification that need the model, the sequencer's own
-bench or its flow are not built yet and are listed in signoff/pending. The rows named review_* are our own
-and hold the covers of the design review (doc/design_review.rst). The table is made from the run's
-spec/values.csv by scripts/results_table.py.
+The table below comes from CI's sign-off run (`signoff run signoff/gardelta.toml`) on a clean clone of this
+tree, on 2026-12-23. Every bench that contains the first integrator simulates its capacitance-only extraction
+(gd_int1 is drawn); every other block is its hand-written transistor netlist with junction areas and estimated
+wire loads, so signoff reports the rows as met on the schematic. Each entry is the worst value at that
+corner, and the last column is the worst of the mismatch samples at tt. The transistor runs are noiseless
+transients, so tran_sine and tran_dc show quantisation, distortion and settling only; noise will be estimated
+from .noise in the model. Rows of the specification that need the model, the sequencer's own bench or its
+flow are not built yet and are listed in signoff/pending, with the rows that are measured and unmet
+(swing_x1 at ss_hot, review_bootsw_stress, crossing_ota1_gain). The rows named review_*, offset_*, swing_*
+and crossing_* are our own and hold the covers of the design review (doc/design_review.rst). The table is
+made from the run's spec/values.csv by scripts/results_table.py; review_bias_ib1 also has an upper bound
+of 5 uA.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
 |---|---|---|---|---|---|---|
-| main_sine | ≥ 40 dB | 44.76 |  |  |  |  |
-| main_dc | ≤ 1.0 % | 0.0024 | 0.0024 | 0.0024 | 0.0024 |  |
-| wake_up | ≤ 10 us | 1.515 | 2.277 | 1.608 | 0.784 |  |
-| wake_up_mismatch | ≤ 10 us |  |  |  |  | 1.636 |
-| i_active | ≤ 80 uA | 61.52 |  |  |  |  |
-| i_pd | ≤ 2 uA | 0.0541 | 0.04131 | 0.0562 | 0.6163 |  |
-| ota1_gain | ≥ 55 dB | 69.02 | 67.94 | 60.19 | 66.4 |  |
-| ota1_pm | ≥ 60 deg | 88.26 | 89.24 | 89.15 | 87.5 |  |
-| int1_settle | ≤ 0.8 us | 0.3506 | 0.4726 | 0.3956 | 0.2699 |  |
-| moscap_cv | ≤ 10 % | 1.953 | 2.656 | 3.198 | 1.575 |  |
-| moscap_overdrive | ≥ 0.1 V | 0.4393 | 0.2672 | 0.3887 | 0.6207 |  |
-| ota1_cm_pm | ≥ 45 deg | 84.49 | 82.96 | 85.63 | 84.67 |  |
-| ota2_pm | ≥ 60 deg | 87.32 | 88.2 | 88.6 | 85.86 |  |
-| ota2_cm_pm | ≥ 45 deg | 79.16 | 78.9 | 81.18 | 79.04 |  |
-| bias_start | ≤ 10 us | 0 | 0 | 0 | 0 |  |
+| main_sine | ≥ 40 dB | 45.58 |  |  |  |  |
+| main_dc | ≤ 1.0 % | 0.0128 | 0.0128 | 0.0128 | 0.0128 |  |
+| wake_up | ≤ 10 us | 5.496 | 6.004 | 7.888 | 5.488 |  |
+| wake_up_mismatch | ≤ 10 us |  |  |  |  | 8.086 |
+| i_active | ≤ 80 uA | 53.02 |  |  |  |  |
+| i_pd | ≤ 2 uA | 0.05637 | 0.04142 | 0.07275 | 1.434 |  |
+| ota1_gain | ≥ 55 dB | 69.33 | 68.63 | 57.09 | 65.7 |  |
+| ota1_pm | ≥ 60 deg | 87.62 | 88.99 | 88.93 | 86.68 |  |
+| int1_settle | ≤ 0.8 us | 0.3027 | 0.3954 | 0.3444 | 0.2397 |  |
+| moscap_cv | ≤ 10 % | 1.953 | 2.656 | 3.198 | 1.572 |  |
+| moscap_overdrive | ≥ 0.1 V | 0.4393 | 0.2672 | 0.3887 | 0.6215 |  |
+| ota1_cm_pm | ≥ 45 deg | 85.23 | 83.68 | 86.72 | 85.25 |  |
+| ota2_pm | ≥ 60 deg | 89.13 | 89.58 | 89.82 | 88.43 |  |
+| ota2_cm_pm | ≥ 45 deg | 84.77 | 84.62 | 86.57 | 84.39 |  |
+| bias_start | ≤ 10 us | 0.08347 | 0.09931 | 0.1166 | 0.1203 |  |
 | review_o1_tg | ≤ 50 kohm |  | 29.14 | 13.1 |  |  |
-| review_o1_boot | ≤ 50 kohm |  | 0.2201 | 0.3234 |  |  |
-| review_o1_nlvt | ≤ 50 kohm |  | 1.474 | 2.196 |  |  |
-| review_o1_plvt | ≤ 50 kohm |  | 5.355 | 5.619 |  |  |
-| review_o1_vrefn | ≤ 50 kohm |  | 2.432 | 3.206 |  |  |
-| review_o1_vrefp | ≤ 50 kohm |  | 4.069 | 4.665 |  |  |
-| review_o2_decide | ≥ 1  |  | 1 |  |  |  |
-| review_o2_time | ≤ 20 ns |  | 1.044 |  |  |  |
-| review_o2_margin | ≥ 0 ns |  | 161.5 |  |  |  |
-| review_o3_ota1 | ≥ 0 V | 0.05255 | 0.04173 | 0.03962 | 0.06166 |  |
-| review_o3_ota2 | ≥ 0 V | 0.05255 | 0.04173 | 0.03961 | 0.06166 |  |
-| review_l5_overdrive | ≥ 0.1 V | 0.3893 | 0.2172 | 0.3387 | 0.5707 |  |
-| review_l4_bs | ≤ 0.18 V | 4.593e-07 | 5.906e-08 | 3.491e-06 | 0.00016 |  |
-| review_l4_ready | ≤ 0.18 V | 3.487e-05 | 2.241e-05 | 3.157e-05 | 5.541e-05 |  |
+| review_o1_boot | ≤ 50 kohm |  | 0.2661 | 0.3891 |  |  |
+| review_o1_nlvt | ≤ 50 kohm |  | 1.707 | 2.467 |  |  |
+| review_o1_plvt | ≤ 50 kohm |  | 2.553 | 2.696 |  |  |
+| review_o1_vrefn | ≤ 50 kohm |  | 1.036 | 1.413 |  |  |
+| review_o1_vrefp | ≤ 50 kohm |  | 1.933 | 2.236 |  |  |
+| review_o1_cmfb_n | ≤ 50 kohm |  | 19.68 | 17.43 |  |  |
+| review_o1_cmfb_p | ≤ 50 kohm |  | 13.52 | 13.77 |  |  |
+| review_o2_decide | ≥ 1  | 1 | 1 | 1 | 1 |  |
+| review_o2_time | ≤ 20 ns | 0.862 | 2.05 | 1.241 | 0.59 |  |
+| review_o2_margin | ≥ 0 ns | 102.9 | 158.7 | 131.2 | 77.91 |  |
+| review_o3_ota1 | ≥ 0 V | 0.06173 | 0.04927 | 0.02332 | 0.07256 |  |
+| review_o3_ota2 | ≥ 0 V | 0.06139 | 0.04894 | 0.03286 | 0.07224 |  |
+| review_l5_overdrive | ≥ 0.1 V | 0.3893 | 0.2172 | 0.3387 | 0.5715 |  |
+| review_l4_bs | ≤ 0.18 V | 4.366e-07 | 4.813e-08 | 3.48e-06 | 0.00016 |  |
+| review_l4_ready | ≤ 0.18 V | 3.485e-05 | 2.239e-05 | 3.156e-05 | 5.533e-05 |  |
+| review_bias_ib1 | ≥ 2 uA | 3.191 | 2.223 | 3.028 | 4.465 |  |
+| offset_ota1 | ≤ 5 mV |  |  |  |  | 1.932 |
+| offset_comp | ≤ 30 mV |  |  |  |  | 13.44 |
+| swing_x1 | ≤ 0.1 V | 0.0735 | 0.0917 | 0.1062 | 0.0622 |  |
+| swing_x2 | ≤ 0.1 V | 0.0413 | 0.0598 | 0.0826 | 0.0286 |  |
+| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0856 |
+| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.0455 |
+| review_ready | ≤ 10 us | 9.747 | 9.748 | 9.747 | 9.747 |  |
+| review_ready_mismatch | ≤ 10 us |  |  |  |  | 9.747 |
+| review_bootsw_stress | ≤ 1.98 V |  |  |  | 2.002 |  |
+| crossing_ota1_gain | ≥ 55 dB |  |  |  | 48.84 |  |
 
-main_dc gives the same 0.0024% at every corner because the noiseless loop, with decisions that follow the
+main_dc gives the same 0.0128% at every corner because the noiseless loop, with decisions that follow the
 summer's sign, produces the same bit pattern for a 0.3 V input at every corner. The mismatch samples move it
-(0.06 to 0.67%). bias_start reads 0 because the bias is already within 2% when the supply ramp ends. The
-active current is 61.5 uA at tt (87 uA at ff_hot, where no row applies).
+(0.4 to 1.1% in that run, where no row applies; dc_agree_mismatch will carry each sample's offsets into the
+model). The active current is 53.0 uA at tt (75.0 uA at ff_hot, where no row applies). The wake-up with
+mismatch took 9.98 us in one of five samples before the VCMO buffer's pair and mirror were made four times
+larger (doc/failures.md); it is 8.09 us now.
 
 ![tran_sine at tt](doc/tran_sine_tt.png)
 
-The sine record at tt: 537 bits after READY, sinc3 decimation by 16 to a 16 kHz band, 44.8 dB SNDR, with
-an ideal second-order loop giving 42.6 dB on a record of this length (made by scripts/plots.py from the
-sign-off run's waveforms).
+The sine record at tt: 361 bits after READY and 16 skipped clocks, sinc3 decimation by 16 to a 16 kHz band,
+45.6 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms).
 
 ![wake at tt](doc/wake_tt.png)
 
-Wake-up at tt with PD falling 20 ns after CLK rising: the preset holds both output common modes at VCMO from
-PD falling, and the bias settles within 2 us (scripts/plots.py, same run).
+Wake-up at tt with PD falling 20 ns after CLK rising: the reset buffers hold both output common modes near
+VCMO from PD falling, the clock starts two clocks before RST falls, and the bias settles within 1 us
+(scripts/plots.py, same run).
 
 ## The drawn first integrator
 
@@ -179,26 +196,40 @@ Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. On
 
 ## CPU budget
 
-A whole-circuit transient costs about 3 s of one core a clock at tt. The StrongARM and the flip-flops need a
-5 ns maximum step, 1 ns points after every CLK edge and reltol = 1e-4 (doc/failures.md), and every one of the
-roughly 480 transistors is a BSIM4 device. The 16-clock timing run at tt (benches/timing16.sp, PD falling, six
-clocks of wake-up and sixteen converting) took 67 s, of which 3 s is loading the models. The long benches
-follow from it, with the times that the CI run above took with eight runs sharing eight cores:
+CI is over its budget. On a clean clone, `.ci/run` took 32.1 minutes on eight cores and 14,788 s of user time
+(4.11 core-hours), against 30 minutes and 2.8 core-hours; it has not been run on two cores, where the same
+user time would take at least 123 minutes. The line ci_time in signoff/pending says so.
 
-| bench | clocks a run | runs | seconds a run |
-|---|---|---|---|
-| tran_dc | 285 | 4 corners and 3 mismatch samples | 920 |
-| wake | 4 cases of 30 | 4 corners and 5 mismatch samples | 460 |
-| tran_sine | 560 (537 kept after READY) | tt | 1780 |
-| pd | 42 | 4 corners | 95 |
-| block benches | | | 1 to 70 |
+A whole-circuit transient costs about 4.7 s of one core a clock when eight runs share the eight cores, and
+2.9 to 3.3 s alone (the 22-clock timing16 run at tt took 64 to 73 s). The StrongARM and the flip-flops need a
+5 ns maximum step, 1 ns points after every CLK edge and reltol = 1e-4 (doc/failures.md): a 20 ns step with
+looser absolute tolerances cut a quarter of the solver iterations, matched every bit over 22 clocks, and then
+flipped the latched comparator in a 190-clock run. About 480 transistors are BSIM4 devices, 149 of them in
+the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a clock.
 
-That is about 3.6 core-hours at the speed of eight runs sharing eight cores. signoff runs eight simulations at
-a time and starts the sine record first, so the spec check took 30 minutes on eight cores, set by the sine
-record, and the whole of CI 34 minutes. On two cores the same work is projected at 100 to 110 minutes, at or
-over the plan's 100, and has not been run. The sine record is the shortest that
-gives enough sinc3 outputs for the fit: 537 bits give 31 outputs at 32 kHz, so SNDR is measured in a 16 kHz
-band.
+Seconds of each bench in that CI run, each run's wall time while eight runs shared the eight cores (which is
+close to its CPU time, since each ngspice run has one thread):
+
+| bench | clocks a run | runs | seconds, all runs | seconds, longest run |
+|---|---|---|---|---|
+| tran_dc | 268 | 4 corners and 3 mismatch samples | 8,788 | 1,284 |
+| wake | 4 cases of about 16 | 4 corners and 5 mismatch samples | 2,813 | 331 |
+| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,812 | 1,812 |
+| pd | 26 | 4 corners | 353 | 93 |
+| offset_comp | | 5 mismatch samples | 286 | 58 |
+| bias_start | | 4 corners, 3 cases | 248 | 55 |
+| comp_decide | 9 | 4 corners | 221 | 57 |
+| int1_step | | 4 corners | 96 | 25 |
+| bootsw_stress | 3 | ff_hot | 44 | 44 |
+| the other block benches | | | 47 | 4 |
+| total | | | 14,708 | |
+
+signoff starts the sine record first, so it sets the wall time. It was cut from 560 to 384 clocks: the first
+256 to 537 kept bits of the 560-clock record gave 42.1 to 42.8 dB, and the 384-clock record gives 20 sinc3
+outputs at 32 kHz for the fit. pd now leaves power-down four clocks after READY instead of fourteen, and
+comp_decide takes steps of up to 0.2 ns instead of 0.05 ns, with the same decisions at tt. tran_dc's 268
+clocks are the 256-clock sinc2 window after READY, and its three mismatch samples belong to the locked row
+dc_agree_mismatch, so the remaining cut has to come from the cost of a clock.
 
 ## Files
 

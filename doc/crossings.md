@@ -4,8 +4,13 @@ The four locked corners do not cover every combination that the specification's 
 take each block's shortest bench to the other crossings, and the whole circuit to the input common-mode
 and full-scale cases of the design review and to a supply ramp with PD low. They run outside CI with
 `make crossings`, on the schematic of every block but gd_int1, which is its extraction. The tables below
-were made by scripts/crossings_table.py from the logs of that run (build/crossings/*.log) on this tree, with no
-mismatch samples except where marked.
+were made by scripts/crossings_table.py from the logs of that run (build/crossings/*.log), with no mismatch
+samples except where marked. That run predates three later changes: the comparator's inverters and NOR latch,
+the OTA bias sinks at 2.3 times the core branch, and the larger VCMO reset buffer pair. comp_decide and
+bias_start were run again after them (`signoff sim signoff/crossings/crossings.toml comp_decide bias_start
+--corner <the five crossing corners> --samples 0`, build/crossings/blocks2.log), and their tables below are
+from that run. The other tables have not been made again on this tree; the OTA and integrator benches now see
+about 15% more bias current, and CI's ff_hot run at 1.62 V gives OTA 1 48.8 dB where this run gave 50.4.
 
 | corner | process | VDD | temperature | passives |
 |---|---|---|---|---|
@@ -21,10 +26,12 @@ mismatch samples except where marked.
 
 - OTA 1's DC gain is 50.4 dB at ff_hot_lowv against the 55 dB limit: the P-side output cascode leaves
   saturation at VCMO + 0.15 V there (ota1_sat). The case is kept as row crossing_ota1_gain and listed unmet.
-- review_o2_decide fails at every crossing as at every locked corner (doc/failures.md).
+- review_o2_decide failed at every crossing as at every locked corner (doc/failures.md). With the inverters
+  and NOR latch it holds at all five crossing corners (blocks2 run).
 - At ss_cold with a 0.85 V input common mode, x1 swings 0.109 V about its common mode, past the MOSCAP
   window of 0.1 V, and at +-0.5 V of input x2 swings 0.18 V. Main_dc still holds (0.0024% and 0.067% of full
-  scale). The swing rows are printed and gate nothing until the loop's capacitors are rescaled with the model.
+  scale). These cases are listed in signoff/pending as crossing_swing until the loop's capacitors are
+  rescaled with the model.
 - The mismatch samples that the tran_dc crossings ran at ss_cold (three a case) give up to 1.21% of full
   scale of DC error against main_dc's 1%; main_dc itself is held at tt's samples. The samples of the 0.85 V
   case were stopped to free the machine and have no figures.
@@ -79,21 +86,21 @@ mismatch samples except where marked.
 
 | corner | t_start_ramp_us | t_start_zero_us | t_start_us | i_ib1_ua | biasok_t_us | biasok_zero_t_us |
 |---|---|---|---|---|---|---|
-| ss_cold_rcnom tramp=1e-05 | -0.30018 | 0.059435 | 0.059435 | 2.1845 | 5.4456 | 0.0075937 |
-| ss_cold_rcnom tramp=0.001 | -25.354 | 0.059435 | 0.059435 | 2.1845 | 500.01 | 0.0075937 |
-| ff_hot_lowv tramp=1e-05 | -0.4806 | 0.092852 | 0.092852 | 2.9486 | 4.9856 | 0.0067078 |
-| ff_hot_lowv tramp=0.001 | -42.674 | 0.092852 | 0.092852 | 2.9486 | 499.99 | 0.0067078 |
-| ss_cold_rclow tramp=1e-05 | -0.29497 | 0.053338 | 0.053338 | 2.6283 | 5.4456 | 0.0073208 |
-| ss_cold_rclow tramp=0.001 | -26.154 | 0.053338 | 0.053338 | 2.6283 | 500.01 | 0.0073208 |
-| ff_hot_rchigh tramp=1e-05 | -0.4344 | 0.093518 | 0.093518 | 2.8151 | 4.9856 | 0.0055067 |
-| ff_hot_rchigh tramp=0.001 | -38.114 | 0.093518 | 0.093518 | 2.8151 | 499.99 | 0.0055067 |
-| ff_cold tramp=1e-05 | -0.29846 | 0.070208 | 0.070208 | 2.4938 | 4.9856 | 0.0043065 |
-| ff_cold tramp=0.001 | -25.934 | 0.070208 | 0.070208 | 2.4938 | 499.99 | 0.0043065 |
-| ss_cold_rcnom | -0.30018 | 0.059435 | 0.059435 | 2.1845 | 5.4456 | 0.0075937 |
-| ff_hot_lowv | -0.4806 | 0.092852 | 0.092852 | 2.9486 | 4.9856 | 0.0067078 |
-| ss_cold_rclow | -0.29497 | 0.053338 | 0.053338 | 2.6283 | 5.4456 | 0.0073208 |
-| ff_hot_rchigh | -0.4344 | 0.093518 | 0.093518 | 2.8151 | 4.9856 | 0.0055067 |
-| ff_cold | -0.29846 | 0.070208 | 0.070208 | 2.4938 | 4.9856 | 0.0043065 |
+| ss_cold_rcnom tramp=1e-05 | -0.29163 | 0.071982 | 0.071982 | 2.5741 | 5.4456 | 0.0075881 |
+| ss_cold_rcnom tramp=0.001 | -25.574 | 0.071983 | 0.071983 | 2.5741 | 500.01 | 0.0075881 |
+| ff_hot_lowv tramp=1e-05 | -0.48479 | 0.10459 | 0.10459 | 3.3741 | 4.9856 | 0.0067093 |
+| ff_hot_lowv tramp=0.001 | -42.914 | 0.10459 | 0.10459 | 3.3741 | 499.99 | 0.0067093 |
+| ss_cold_rclow tramp=1e-05 | -0.29601 | 0.069435 | 0.069435 | 3.0954 | 5.4456 | 0.0073202 |
+| ss_cold_rclow tramp=0.001 | -26.334 | 0.069436 | 0.069436 | 3.0954 | 500.01 | 0.0073202 |
+| ff_hot_rchigh tramp=1e-05 | -0.43534 | 0.14471 | 0.14471 | 3.2172 | 4.9847 | 0.0055584 |
+| ff_hot_rchigh tramp=0.001 | -38.494 | 0.14471 | 0.14471 | 3.2172 | 499.99 | 0.0055584 |
+| ff_cold tramp=1e-05 | -0.30089 | 0.080734 | 0.080734 | 2.8908 | 4.9856 | 0.0043099 |
+| ff_cold tramp=0.001 | -26.294 | 0.080793 | 0.080793 | 2.8908 | 499.99 | 0.0043099 |
+| ss_cold_rcnom | -0.29163 | 0.071982 | 0.071982 | 2.5741 | 5.4456 | 0.0075881 |
+| ff_hot_lowv | -0.48479 | 0.10459 | 0.10459 | 3.3741 | 4.9856 | 0.0067093 |
+| ss_cold_rclow | -0.29601 | 0.069435 | 0.069435 | 3.0954 | 5.4456 | 0.0073202 |
+| ff_hot_rchigh | -0.43534 | 0.14471 | 0.14471 | 3.2172 | 4.9847 | 0.0055584 |
+| ff_cold | -0.30089 | 0.080734 | 0.080734 | 2.8908 | 4.9856 | 0.0043099 |
 
 ### switch_ron
 
@@ -109,11 +116,11 @@ mismatch samples except where marked.
 
 | corner | ts0 | tp1f0 | tp2r0 | tp2d0 | dend0 | ts1 | tp1f1 | tp2r1 | tp2d1 | dend1 | td1 | tp2f1 | tp1r1 | ts2 | tp1f2 | tp2r2 | tp2d2 | dend2 | tp2f2 | tp1r2 | ts3 | tp1f3 | tp2r3 | tp2d3 | dend3 | td3 | tp2f3 | tp1r3 | ts4 | tp1f4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_rcnom | 1.1798e-06 | 1.1798e-06 | 1.2054e-06 | 1.3109e-06 | 6.6447e-09 | 3.1329e-06 | 3.1329e-06 | 3.1585e-06 | 3.264e-06 | 1.62 | 3.1347e-06 | 2.1561e-06 | 2.182e-06 | 5.0861e-06 | 5.0861e-06 | 5.1116e-06 | 5.2171e-06 | 1.62 | 4.1092e-06 | 4.1352e-06 | 7.0392e-06 | 7.0392e-06 | 7.0647e-06 | 7.1703e-06 | 6.6446e-09 | 7.0409e-06 | 6.0623e-06 | 6.0883e-06 | 8.9923e-06 | 8.9923e-06 and 52 more |
-| ff_hot_lowv | 1.1791e-06 | 1.1792e-06 | 1.2017e-06 | 1.2873e-06 | 1.492e-08 | 3.1322e-06 | 3.1323e-06 | 3.1548e-06 | 3.2404e-06 | 1.62 | 3.133e-06 | 2.1554e-06 | 2.1782e-06 | 5.0854e-06 | 5.0854e-06 | 5.1079e-06 | 5.1935e-06 | 1.471e-08 | 4.1085e-06 | 4.1314e-06 | 7.0385e-06 | 7.0385e-06 | 7.061e-06 | 7.1467e-06 | 1.62 | 7.0393e-06 | 6.0616e-06 | 6.0845e-06 | 8.9916e-06 | 8.9917e-06 and 52 more |
-| ss_cold_rclow | 1.1798e-06 | 1.1798e-06 | 1.2004e-06 | 1.2819e-06 | 6.6461e-09 | 3.1329e-06 | 3.1329e-06 | 3.1535e-06 | 3.235e-06 | 1.62 | 3.1347e-06 | 2.1561e-06 | 2.177e-06 | 5.0861e-06 | 5.0861e-06 | 5.1067e-06 | 5.1881e-06 | 1.62 | 4.1092e-06 | 4.1301e-06 | 7.0392e-06 | 7.0392e-06 | 7.0598e-06 | 7.1413e-06 | 6.65e-09 | 7.0409e-06 | 6.0623e-06 | 6.0832e-06 | 8.9923e-06 | 8.9923e-06 and 52 more |
-| ff_hot_rchigh | 1.1787e-06 | 1.1787e-06 | 1.2028e-06 | 1.3093e-06 | 1.98 | 3.1318e-06 | 3.1319e-06 | 3.1559e-06 | 3.2624e-06 | 1.4916e-08 | 3.1323e-06 | 2.155e-06 | 2.1794e-06 | 5.0849e-06 | 5.085e-06 | 5.109e-06 | 5.2156e-06 | 1.98 | 4.1081e-06 | 4.1326e-06 | 7.0381e-06 | 7.0381e-06 | 7.0622e-06 | 7.1687e-06 | 1.5016e-08 | 7.0385e-06 | 6.0612e-06 | 6.0857e-06 | 8.9912e-06 | 8.9912e-06 and 52 more |
-| ff_cold | 1.1788e-06 | 1.1788e-06 | 1.1962e-06 | 1.2817e-06 | 1.98 | 3.1319e-06 | 3.1319e-06 | 3.1493e-06 | 3.2349e-06 | 6.9792e-09 | 3.1324e-06 | 2.1549e-06 | 2.1726e-06 | 5.085e-06 | 5.085e-06 | 5.1024e-06 | 5.188e-06 | 1.98 | 4.108e-06 | 4.1257e-06 | 7.0381e-06 | 7.0382e-06 | 7.0556e-06 | 7.1411e-06 | 6.9842e-09 | 7.0386e-06 | 6.0612e-06 | 6.0788e-06 | 8.9913e-06 | 8.9913e-06 and 52 more |
+| ss_cold_rcnom | 1.1798e-06 | 1.1798e-06 | 1.2053e-06 | 1.3109e-06 | 1.3749e-08 | 3.1329e-06 | 3.1329e-06 | 3.1585e-06 | 3.264e-06 | 1.62 | 3.1349e-06 | 2.1561e-06 | 2.182e-06 | 5.086e-06 | 5.0861e-06 | 5.1116e-06 | 5.2171e-06 | 1.62 | 4.1092e-06 | 4.1352e-06 | 7.0392e-06 | 7.0392e-06 | 7.0647e-06 | 7.1703e-06 | 2.4634e-09 | 7.0409e-06 | 6.0623e-06 | 6.0883e-06 | 8.9923e-06 | 8.9923e-06 and 52 more |
+| ff_hot_lowv | 1.1791e-06 | 1.1791e-06 | 1.2016e-06 | 1.2873e-06 | 3.1383e-06 | 3.1322e-06 | 3.1323e-06 | 3.1548e-06 | 3.2404e-06 | 1.62 | 3.1331e-06 | 2.1554e-06 | 2.1782e-06 | 5.0854e-06 | 5.0854e-06 | 5.1079e-06 | 5.1935e-06 | 1.62 | 4.1085e-06 | 4.1314e-06 | 7.0385e-06 | 7.0385e-06 | 7.061e-06 | 7.1467e-06 | 3.1383e-06 | 7.0392e-06 | 6.0616e-06 | 6.0845e-06 | 8.9916e-06 | 8.9916e-06 and 52 more |
+| ss_cold_rclow | 1.1798e-06 | 1.1798e-06 | 1.2004e-06 | 1.2819e-06 | 2.4629e-09 | 3.1329e-06 | 3.1329e-06 | 3.1535e-06 | 3.235e-06 | 1.62 | 3.1349e-06 | 2.1561e-06 | 2.177e-06 | 5.086e-06 | 5.0861e-06 | 5.1066e-06 | 5.1881e-06 | 1.62 | 4.1092e-06 | 4.1301e-06 | 7.0392e-06 | 7.0392e-06 | 7.0598e-06 | 7.1412e-06 | 2.4634e-09 | 7.0409e-06 | 6.0623e-06 | 6.0832e-06 | 8.9923e-06 | 8.9923e-06 and 52 more |
+| ff_hot_rchigh | 1.1787e-06 | 1.1787e-06 | 1.2028e-06 | 1.3093e-06 | 2.987e-06 | 3.1318e-06 | 3.1318e-06 | 3.1559e-06 | 3.2624e-06 | 1.98 | 3.1324e-06 | 2.155e-06 | 2.1794e-06 | 5.0849e-06 | 5.085e-06 | 5.109e-06 | 5.2156e-06 | 1.98 | 4.1081e-06 | 4.1326e-06 | 7.0381e-06 | 7.0381e-06 | 7.0622e-06 | 7.1687e-06 | 2.987e-06 | 7.0385e-06 | 6.0612e-06 | 6.0857e-06 | 8.9912e-06 | 8.9912e-06 and 52 more |
+| ff_cold | 1.1788e-06 | 1.1788e-06 | 1.1962e-06 | 1.2817e-06 | 3.9131e-08 | 3.1319e-06 | 3.1319e-06 | 3.1493e-06 | 3.2349e-06 | 1.98 | 3.1325e-06 | 2.1549e-06 | 2.1726e-06 | 5.085e-06 | 5.085e-06 | 5.1024e-06 | 5.188e-06 | 1.98 | 4.108e-06 | 4.1257e-06 | 7.0381e-06 | 7.0382e-06 | 7.0556e-06 | 7.1411e-06 | 5.3073e-09 | 7.0386e-06 | 6.0612e-06 | 6.0788e-06 | 8.9913e-06 | 8.9913e-06 and 52 more |
 
 ### offset_comp
 
