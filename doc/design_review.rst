@@ -139,8 +139,9 @@ shows the change.
      - tran_dc prints the peak x1 and x2 excursion of each side about its mean common mode at the phase ends,
        and a running sinc3 noise figure against an ideal second-order loop fed the same input.
      - rows swing_x1, swing_x2 (every corner) and swing_x1_mismatch, swing_x2_mismatch (three samples) against
-       the MOSCAP window of 0.1 V; tests in tests/test_benches.py. The crossings where x1 or x2 leave the
-       window (doc/crossings.md) are listed in signoff/pending as crossing_swing.
+       the MOSCAP window of 0.1 V; tests in tests/test_benches.py. swing_x1 misses at ss_hot (0.106 V in
+       CI's run) and the crossings where x1 or x2 leave the window (doc/crossings.md) are listed in
+       signoff/pending, swing_x1 with its figure and the crossings as crossing_swing.
    * - R4
      - comp_decide drove gd_comp through 1 kOhm into a grounded 200 fF, so kickback cleared in 0.2 ns and
        rows review_o2_* could not see the dead zone of doc/failures.md.
@@ -174,4 +175,4 @@ shows the change.
      - Non-overlapping internal edges in gd_bootsw, a static pull-down on SENSE, true comments.
      - bootsw_stress at ff_hot against 1.98 V across any terminal pair: 2.002 V, from a 23 mV undershoot of
        the P1D pin. Two more arrangements of the XG pull-down gave 2.007 and 2.021 V (doc/failures.md); the
-       row carries the three attempts and is listed unmet in signoff/pending.
+       row is listed unmet in signoff/pending with the best of the three, 2.002 V.

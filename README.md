@@ -196,9 +196,10 @@ Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. On
 
 ## CPU budget
 
-CI is over its budget. On a clean clone, `.ci/run` took 32.1 minutes on eight cores and 14,788 s of user time
-(4.11 core-hours), against 30 minutes and 2.8 core-hours; it has not been run on two cores, where the same
-user time would take at least 123 minutes. The line ci_time in signoff/pending says so.
+CI is over its budget. On clean clones of the last two commits that changed code or configuration, `.ci/run`
+took 32.1 and 34.3 minutes on eight cores and 14,788 and 15,681 s of user time (4.11 and 4.36 core-hours),
+against 30 minutes and 2.8 core-hours. It has not been run on two cores, where the same user time would take
+at least 123 minutes. The table below is from the first of those two runs. The line ci_time in signoff/pending says so.
 
 A whole-circuit transient costs about 4.7 s of one core a clock when eight runs share the eight cores, and
 2.9 to 3.3 s alone (the 22-clock timing16 run at tt took 64 to 73 s). The StrongARM and the flip-flops need a
