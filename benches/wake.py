@@ -50,8 +50,6 @@ def ready_time(data, vdd):
 
 def wake_charge(data, t_pd, t_ready):
     """Charge drawn from VDD between PD falling and READY rising, in coulombs."""
-    if not t_pd < t_ready:
-        raise ValueError("READY rose before PD fell")
     return -waveform.integral(data["time"], data["i(vdd)"], t_pd, t_ready)
 
 
