@@ -68,8 +68,8 @@ xsux2p x2p a2p p1d p1db vdd 0 gd_tg
 xsux2n x2n a2n p1d p1db vdd 0 gd_tg
 
 * summer weights as in the top level
-xca0p sp a0p sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
-xca0n sn a0n sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
+xca0p sp a0p sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+xca0n sn a0n sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
 xca1p sp a1p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xca1n sn a1n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xca2p sp a2p sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81

@@ -28,9 +28,10 @@ xcmp vdd 0 inp inn strobe d db gd_comp
 cd d 0 10f
 cdb db 0 10f
 
-* a latch regenerates wrongly under looser tolerances (doc/failures.md)
+* a latch regenerates wrongly under looser tolerances (doc/failures.md); steps of up to 0.2 ns gave the
+* same worst offset as 0.1 ns at half the time, each sample within one 0.5 mV input step
 .option reltol=1e-4
-.tran 0.1n {tend} 0 0.1n
+.tran 0.1n {tend} 0 0.2n
 .save v(d) v(strobe)
 
 .control

@@ -60,8 +60,8 @@ Xpron outn preb vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 
 Xpros outp preb outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cs1 and its switches: on the virtual grounds in phase 2
-XCs1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCs1n c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCs1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47
+XCs1n c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47
 Xs1cmp c1rp p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1cmn c1rn p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1vgp c1rp p2 vgp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -14,7 +14,7 @@ Vpd pd_s 0 0
 .csparam tramp={tramp}
 .csparam t_last={tstop - 10n}
 
-.option klu reltol=1e-4
+.option klu reltol=1e-3 method=gear
 .tran 5n {tstop}
 .control
 save v(ready) v(bs) v(xdut.biasok) v(xdut.rst) v(xdut.vcmo) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

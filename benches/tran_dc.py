@@ -17,9 +17,11 @@ REFERENCE = 1.2125 - 0.5875
 INPUT = 0.3
 COMMON_MODE = 0.9
 WINDOW = 256
+DECISION_RESOLUTION = 30e-3   # the comparator's offset budget (offset_comp): a decision against more is wrong
 NOISE_RATIO = 16
 STATES = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
-VECTORS = ["v(clk)", "v(bs)", "v(ready)", "i(vdd)"] + STATES
+COMPARATOR = ["v(xdut.sp)", "v(xdut.sn)", "v(xdut.strobe)", "v(xdut.d)"]
+VECTORS = ["v(clk)", "v(bs)", "v(ready)", "i(vdd)"] + STATES + COMPARATOR
 
 
 def window_edges(data, vdd):
@@ -98,6 +100,18 @@ def noise_figures(data, vdd, level=INPUT):
     return record, reference
 
 
+def decision_figures(data, vdd):
+    """Decisions of the comparator against its input from READY to the end, and held decisions that changed."""
+    time = data["time"]
+    ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
+    if ready.size == 0:
+        raise ValueError("READY never rose")
+    after = time >= ready[0]
+    return bitstream.decision_errors(time[after], data["v(xdut.strobe)"][after], data["v(xdut.d)"][after],
+                                     (data["v(xdut.sp)"] - data["v(xdut.sn)"])[after], vdd / 2,
+                                     DECISION_RESOLUTION)
+
+
 def main():
     header, netlist, run_dir = spice.signoff_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -117,6 +131,11 @@ def main():
         print(f"{name}_swing_v = {value:.4f}")
     print(f"x1_swing_v = {max(peaks['x1p'], peaks['x1n']):.4f}")
     print(f"x2_swing_v = {max(peaks['x2p'], peaks['x2n']):.4f}")
+
+    decisions, wrong, flipped = decision_figures(data, vdd)
+    print(f"decisions = {decisions}")
+    print(f"decisions_wrong = {wrong}")
+    print(f"decisions_flipped = {flipped}")
 
     record, reference = noise_figures(data, vdd, level)
     print(f"noise_db = {record:.2f}")

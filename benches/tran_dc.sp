@@ -9,13 +9,15 @@ Vinn inn_s 0 {vcm - vin/2}
 Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 .include benches/gardelta_bench.inc
 
-.option klu reltol=1e-4
+.option klu reltol=1e-3 method=gear
 .tran 5n {tstart + nclk*tclk}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bs) v(ready) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(xdut.sp) v(xdut.sn) v(xdut.strobe) v(xdut.d)
 run
 wrdata tran_dc.txt v(clk) v(bs) v(ready) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(xdut.sp) v(xdut.sn) v(xdut.strobe) v(xdut.d)
 .endc
 .end

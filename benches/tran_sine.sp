@@ -11,13 +11,13 @@ Vinn inn_s 0 SIN({vcm} {-vpeak/2} {fin})
 Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 .include benches/gardelta_bench.inc
 
-.option klu reltol=1e-4
+.option klu reltol=1e-3 method=gear
 .tran 5n {tstart + nclk*tclk}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(bs) v(ready)
+save v(clk) v(bs) v(ready) v(xdut.sp) v(xdut.sn) v(xdut.strobe) v(xdut.d)
 run
-wrdata tran_sine.txt v(clk) v(bs) v(ready)
+wrdata tran_sine.txt v(clk) v(bs) v(ready) v(xdut.sp) v(xdut.sn) v(xdut.strobe) v(xdut.d)
 .endc
 .end

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches import tran_dc
 from benches.tran_dc import FULL_SCALE, REFERENCE
 from measure import bitstream, decimate, sine, waveform
 
@@ -39,11 +40,15 @@ def sine_figures(data, vdd):
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = waveform.read_wrdata(run_dir / "tran_sine.txt", ["v(clk)", "v(bs)", "v(ready)"])
+    data = waveform.read_wrdata(run_dir / "tran_sine.txt", ["v(clk)", "v(bs)", "v(ready)"] + tran_dc.COMPARATOR)
     sndr, amplitude, count = sine_figures(data, vdd)
     print(f"sndr_db = {sndr:.2f}")
     print(f"sine_amplitude_fs = {amplitude:.4f}")
     print(f"sine_clocks = {count}")
+    decisions, wrong, flipped = tran_dc.decision_figures(data, vdd)
+    print(f"decisions = {decisions}")
+    print(f"decisions_wrong = {wrong}")
+    print(f"decisions_flipped = {flipped}")
 
 
 if __name__ == "__main__":

@@ -34,8 +34,8 @@ XdacNP C1LN DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 XdacNN C1LN DP VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cs1, bottom plate on the driven side
-XCs1P C1RP C1LP sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF: kT/C and c1 = 0.16 with 6.4 pF of MOSCAP
-XCs1N C1RN C1LN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCs1P C1RP C1LP sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47 $ 0.85 pF: c1 = 0.13 with 6.4 pF of MOSCAP keeps x1
+XCs1N C1RN C1LN sky130_fd_pr__cap_mim_m3_1 w=20.47 l=20.47 $ inside +-0.1 V at ss_hot (1 pF gave 0.106 V)
 
 * integrator 1 right plates
 Xs1cmP C1RP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 V level, about 1 kohm at ss_cold
@@ -75,11 +75,11 @@ XsuX2P X2P A2P P1D P1DB VDD VSS gd_tg
 XsuX2N X2N A2N P1D P1DB VDD VSS gd_tg
 
 * summer weights a0 : a1 : a2 = 1 : 2/c1 : 1/(c1 c2)
-XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 16 fF, the smallest weight
-XCa0N SN A0N sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
-XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF = 12.5 a0
+XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46 $ 13.6 fF, the smallest weight, scaled with Cs1
+XCa0N SN A0N sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF = 14.7 a0
 XCa1N SN A1N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81 $ 286 fF = 17.9 a0
+XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81 $ 286 fF = 21.0 a0
 XCa2N SN A2N sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81
 
 * summer reset after the decision (P2D): branch plates shorted in pairs, sum nodes to VCMO

@@ -42,3 +42,42 @@ def phase_end_samples(time, clk, threshold, value, settle=5e-9):
     instants = np.sort(np.concatenate([rising, falling])) - settle
     instants = instants[instants > time[0]]
     return instants, np.interp(instants, time, value)
+
+
+def decision_errors(time, strobe, decision, difference, threshold, resolution, before=1e-9, settle=30e-9, hold=2e-9):
+    """Comparator decisions that disagree with its input, and held decisions that changed.
+
+    At every rising strobe edge, difference (positive input minus negative input) is read `before` the
+    edge, ahead of the strobe's kickback, and the decision `settle` after it; a decision is wrong where it is high for a difference below
+    -resolution or low for one above +resolution. The decision is read again `hold` before the strobe
+    falls; it is flipped where it differs from the first reading. A strobe still high at the end of the
+    record is not counted. Returns (decisions, wrong, flipped).
+    """
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(x, dtype=float) for x in (strobe, decision, difference)]
+    if time.ndim != 1 or any(x.shape != time.shape for x in arrays):
+        raise ValueError("time, strobe, decision and difference must be one-dimensional and of one length")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    strobe, decision, difference = arrays
+
+    rises = rising_crossings(time, strobe, threshold)
+    falls = rising_crossings(time, -strobe, -threshold)
+    if rises.size == 0:
+        raise ValueError("the strobe never rises through the threshold")
+    decisions = wrong = flipped = 0
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        if later[0] - rise <= settle + hold:
+            raise ValueError(f"strobe at {rise:.4e} s is too short to read its decision")
+        first = np.interp(rise + settle, time, decision) > threshold
+        last = np.interp(later[0] - hold, time, decision) > threshold
+        seen = np.interp(rise - before, time, difference)
+        decisions += 1
+        wrong += int((seen > resolution and not first) or (seen < -resolution and first))
+        flipped += int(first != last)
+    if decisions == 0:
+        raise ValueError("no complete strobe in the record")
+    return decisions, wrong, flipped

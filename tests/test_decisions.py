@@ -1,0 +1,69 @@
+import numpy as np
+import pytest
+
+from measure.bitstream import decision_errors
+
+PERIOD = 1953.125e-9
+# comparator input of each strobe, volts: two below the resolution of 2 mV
+INPUTS = np.array([5e-3, -5e-3, 1e-3, -20e-3, 0.3, -1e-3, 3e-3, -0.1])
+
+
+def waveforms(inputs=INPUTS, sign=1, flip_at=None, end_high=False):
+    """Strobe high from half to 0.95 of each period; the decision follows the input 1 ns after it rises."""
+    count = len(inputs)
+    time = np.linspace(0, PERIOD * count, 200001)
+    index = np.clip(np.floor(time / PERIOD).astype(int), 0, count - 1)
+    phase = time / PERIOD - index
+    strobe = np.where((phase >= 0.5) & (phase < 0.95), 1.8, 0.0)
+    if end_high:
+        strobe[phase >= 0.5] = 1.8
+        strobe[index < count - 1] = np.where((phase[index < count - 1] >= 0.5) & (phase[index < count - 1] < 0.95),
+                                             1.8, 0.0)
+    difference = inputs[index]
+    delayed = np.clip(np.floor((time - 0.5 * PERIOD - 1e-9) / PERIOD).astype(int), 0, count - 1)
+    decision = np.where(sign * inputs[delayed] > 0, 1.8, 0.0)
+    if flip_at is not None:
+        late = (index == flip_at) & (phase > 0.8)
+        decision[late] = 1.8 - decision[late]
+    return time, strobe, decision, difference
+
+
+def test_right_decisions():
+    assert decision_errors(*waveforms(), 0.9, 2e-3) == (8, 0, 0)
+
+
+def test_inverted_decisions_count_only_inputs_over_the_resolution():
+    assert decision_errors(*waveforms(sign=-1), 0.9, 2e-3) == (8, 6, 0)
+
+
+def test_each_sign_of_wrong_decision_counts():
+    positive = INPUTS.copy()
+    time, strobe, decision, difference = waveforms(positive)
+    low_on_positive = decision.copy()
+    low_on_positive[(difference > 0.01) & (strobe > 0.9)] = 0.0
+    high_on_negative = decision.copy()
+    high_on_negative[(difference < -0.01) & (strobe > 0.9)] = 1.8
+    assert decision_errors(time, strobe, low_on_positive, difference, 0.9, 2e-3) == (8, 1, 0)
+    assert decision_errors(time, strobe, high_on_negative, difference, 0.9, 2e-3) == (8, 2, 0)
+
+
+def test_flip_while_held():
+    assert decision_errors(*waveforms(flip_at=3), 0.9, 2e-3) == (8, 0, 1)
+
+
+def test_strobe_high_at_the_end_is_not_counted():
+    assert decision_errors(*waveforms(end_high=True), 0.9, 2e-3) == (7, 0, 0)
+
+
+def test_no_strobe_raises():
+    time, strobe, decision, difference = waveforms()
+    with pytest.raises(ValueError):
+        decision_errors(time, np.zeros_like(strobe), decision, difference, 0.9, 2e-3)
+
+
+def test_garbled_inputs_raise():
+    time, strobe, decision, difference = waveforms()
+    with pytest.raises(ValueError):
+        decision_errors(time, strobe, decision[:-1], difference, 0.9, 2e-3)
+    with pytest.raises(ValueError):
+        decision_errors(time[::-1], strobe, decision, difference, 0.9, 2e-3)

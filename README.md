@@ -28,7 +28,7 @@ PD  --> [gd_bias] ----> IB1 IB2 VCMO VCMI BIASOK --> [gd_seq] --> RST CLKEN READ
 
 The loop is
 
-    x1[n+1] = x1[n] + c1 (u[n] - v[n])       c1 = Cs1/Cint1, about 0.16
+    x1[n+1] = x1[n] + c1 (u[n] - v[n])       c1 = Cs1/Cint1, about 0.13
     x2[n+1] = x2[n] + c2 x1[n]               c2 = Cs2/Cint2, about 0.35
     y[n]    = a0 u[n] + a1 x1[n] + a2 x2[n]  a1 c1 = 2 a0, a2 c1 c2 = a0, so NTF = (1 - z^-1)^2
     v[n]    = +-(VREFP - VREFN) = +-0.625 V

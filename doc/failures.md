@@ -145,3 +145,22 @@ fell to 12.2 dB and tran_dc at tt showed bursts of up to ten wrong bits. A 190-c
 cause: about 60 ns after a correct decision, at the P2D edge, the latched StrongARM flipped while STROBE was
 still high, so D changed before the DAC used it. The same 190 clocks with the 5 ns step and the default
 tolerances gave no flip, with the same comparator. The decks keep the 5 ns step and the default tolerances.
+
+## Held decisions changed at the strobe's end and at P2D rising
+
+Gear integration at reltol = 1e-3 with the 5 ns step cut the solver iterations of a 40-clock tran_dc at tt by
+30% and kept every bit of the trapezoidal reltol = 1e-4 run, with the integrator outputs within 40 uV at
+every phase end. In 268-clock runs at the corners, D then changed while the strobe still held the decision:
+67 times at ss_cold and 174 at ss_hot. Each change came in one solver step at P2D falling, 22 to 26 ns after
+CLK rising, just before the strobe ends: the latched StrongARM (OM at 0 V, OP at VDD, its inner nodes at 0 V)
+went to the other state, with its input at 0 mV under the summer reset. At ff_hot the strobe itself ended
+early once and the DC error rose to 0.69%. The comb's 1 ns points then ended 16 ns after CLK rising, and the
+slow corners move P2D falling and the strobe's end to 26 to 30 ns. With 1 ns points for 50 ns after CLK
+rising, the same settings ran 268 clocks at each of the four corners with no changed or wrong decision and
+the same DC estimate as the trapezoidal runs (0.300064 V). A 10 ns maximum step with those points failed as
+P2D rose in the middle of the hold: one changed decision at tt and five at ss_cold, a lost strobe at tt (DC
+error 6.4%) and READY falling inside the window at ss_cold. The default charge tolerance of 1e-14 C exceeds
+the whole gate charge of the comparator's devices, which may be why the step error check lets such a step
+through (not confirmed); chgtol = 1e-16 C cost as many iterations as the old decks. The decks keep the 5 ns
+step with the longer comb, and tran_dc and tran_sine count decisions against the summer input and held
+decisions that change from READY on (review_decisions rows); a strobe too short to read fails the run.
