@@ -27,9 +27,12 @@ vm1 ib1o ib1 0
 xota1 vdd 0 vcmi vcmi o1p o1n vbcm1 ib1o vbcm1 otapd gd_ota
 xota2 vdd 0 vcmi vcmi o2p o2n vbcm2 ib2 vbcm2 otapd gd_ota
 
-* Trapezoidal steps rang the meter's current by 0.5 uA about the sink's own, so the run uses Gear.
+* Trapezoidal steps rang the meter's current by 0.5 uA about the sink's own, so the run uses Gear. The
+* maximum step is 20 ns, or a 5000th of a slower supply ramp; the restart from zero current, the one fast
+* event of a slow-ramp run, starts on the PD breakpoints, where the steps begin short.
+.param tmaxstep={max(20n, tramp/5000)}
 .option method=gear
-.tran 10n {tstop} 0 20n
+.tran 10n {tstop} 0 {tmaxstep}
 .save i(vm1) v(biasok)
 
 .control

@@ -105,7 +105,7 @@ Repairs after the first circuit
 
 A second review read the first circuit's netlists, waveforms and benches and found the faults below. Each
 row names its cover: for a bench, a case that fails on the code it replaced; for a circuit, the figure that
-shows the change.
+shows the change. R10 came later, from the long runs made to cut CI's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +139,10 @@ shows the change.
      - tran_dc prints the peak x1 and x2 excursion of each side about its mean common mode at the phase ends,
        and a running sinc3 noise figure against an ideal second-order loop fed the same input.
      - rows swing_x1, swing_x2 (every corner) and swing_x1_mismatch, swing_x2_mismatch (three samples) against
-       the MOSCAP window of 0.1 V; tests in tests/test_benches.py. swing_x1 misses at ss_hot (0.106 V in
-       CI's run) and the crossings where x1 or x2 leave the window (doc/crossings.md) are listed in
-       signoff/pending, swing_x1 with its figure and the crossings as crossing_swing.
+       the MOSCAP window of 0.1 V; tests in tests/test_benches.py. swing_x1 missed at ss_hot (0.106 V with
+       Cs1 at 1 pF); Cs1 and Ca0 are now 0.85 of that, which scales both states and keeps the loop. The
+       crossings where x1 or x2 leave the window (doc/crossings.md) are listed in signoff/pending as
+       crossing_swing.
    * - R4
      - comp_decide drove gd_comp through 1 kOhm into a grounded 200 fF, so kickback cleared in 0.2 ns and
        rows review_o2_* could not see the dead zone of doc/failures.md.
@@ -176,3 +177,14 @@ shows the change.
      - bootsw_stress at ff_hot against 1.98 V across any terminal pair: 2.002 V, from a 23 mV undershoot of
        the P1D pin. Two more arrangements of the XG pull-down gave 2.007 and 2.021 V (doc/failures.md); the
        row is listed unmet in signoff/pending with the best of the three, 2.002 V.
+   * - R10
+     - A long whole-circuit run could take wrong decisions, or change a held one, without any row seeing it
+       unless the DC error or the SNDR moved: a 20 ns step gave bursts of wrong bits, and Gear with the
+       comb ending 16 ns after CLK rising changed held decisions at P2D falling at the slow corners.
+     - tran_dc and tran_sine save the summer output, the strobe and D, and count from READY on the
+       decisions against more than 30 mV (the offset budget) and the held decisions that change; a strobe
+       too short to read fails the run. The decks use Gear at reltol = 1e-3 with 1 ns points for 50 ns
+       after each CLK rising edge (doc/failures.md).
+     - rows review_decisions and review_decisions_held (every corner), their _mismatch rows (three
+       samples) and _sine rows (tt); tests/test_decisions.py. On the Gear runs with the 16 ns comb the
+       count was 67 at ss_cold and 174 at ss_hot.

@@ -203,7 +203,9 @@ def test_wake_without_ready_fails():
 def test_wake_record_too_short_fails():
     t_pd = wake.EDGE + 20e-9
     with pytest.raises(ValueError, match="record"):
-        wake.wake_time(wake_record(1e-6, 1e-6, ready_time=70e-6, t_pd=t_pd), VDD, t_pd)
+        # READY rises with fewer than CLOCKS_AFTER_READY clocks left in the 40-clock record
+        ready_time = (40 - wake.CLOCKS_AFTER_READY + 0.5) * TCLK
+        wake.wake_time(wake_record(1e-6, 1e-6, ready_time=ready_time, t_pd=t_pd), VDD, t_pd)
 
 
 def test_wake_record_to_the_stop_time_holds_the_latest_ready():
