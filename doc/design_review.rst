@@ -63,15 +63,16 @@ run outside CI was made and its result is written here, and "open" where the cov
      - medium
      - gd_seq reset by PD or not BIASOK, preset enabled by RST and not PD, BS gated by READY.
      - Icarus reset test from unknown flops with PD low (make test), and pd entered from a running burst
-       with BS and READY held by rows review_l4_bs and review_l4_ready. The full-circuit supply ramp with PD
-       low has not been run.
+       with BS and READY held by rows review_l4_bs and review_l4_ready. The recorded full-circuit supply
+       ramp with PD low (doc/crossings.md) kept READY under 0.05 V until BIASOK at tt, ss_cold and ff_hot.
      - covered
    * - L5
      - The virtual-ground common mode follows the input common mode, so the MOSCAP drive drops at 0.85 V.
      - medium
      - MOSCAP p-well in deep n-well tied to its source and drain, accepted input common mode 0.9 V +- 50 mV.
      - moscap_cv with the virtual ground 50 mV higher, held by row review_l5_overdrive. The recorded
-       tran_dc runs at 0.85 and 0.95 V input common mode at ss_cold have not been made.
+       tran_dc runs at 0.85 and 0.95 V input common mode at ss_cold (doc/crossings.md) convert within
+       0.013% of full scale with x1 inside the MOSCAP window.
      - covered
    * - B1
      - The sine record alone nears the CI time limit.

@@ -38,35 +38,35 @@ so the ±0.5 V full scale is 80% of the DAC level.
 ## Results
 
 The table below comes from CI's sign-off run (`signoff run signoff/gardelta.toml`) on a clean clone of this
-tree, on 2026-12-23. Every bench that contains the first integrator simulates its capacitance-only extraction
+tree (commit 05e4450), on 2026-12-24. Every bench that contains the first integrator simulates its capacitance-only extraction
 (gd_int1 is drawn); every other block is its hand-written transistor netlist with junction areas and estimated
 wire loads, so signoff reports the rows as met on the schematic. Each entry is the worst value at that
 corner, and the last column is the worst of the mismatch samples at tt. The transistor runs are noiseless
 transients, so tran_sine and tran_dc show quantisation, distortion and settling only; noise will be estimated
 from .noise in the model. Rows of the specification that need the model, the sequencer's own bench or its
 flow are not built yet and are listed in signoff/pending, with the rows that are measured and unmet
-(swing_x1 at ss_hot, review_bootsw_stress, crossing_ota1_gain). The rows named review_*, offset_*, swing_*
+(review_bootsw_stress, crossing_ota1_gain). The rows named review_*, offset_*, swing_*
 and crossing_* are our own and hold the covers of the design review (doc/design_review.rst). The table is
 made from the run's spec/values.csv by scripts/results_table.py; review_bias_ib1 also has an upper bound
 of 5 uA.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
 |---|---|---|---|---|---|---|
-| main_sine | ≥ 40 dB | 45.58 |  |  |  |  |
-| main_dc | ≤ 1.0 % | 0.0128 | 0.0128 | 0.0128 | 0.0128 |  |
-| wake_up | ≤ 10 us | 5.496 | 6.004 | 7.888 | 5.488 |  |
-| wake_up_mismatch | ≤ 10 us |  |  |  |  | 8.086 |
-| i_active | ≤ 80 uA | 53.02 |  |  |  |  |
-| i_pd | ≤ 2 uA | 0.05637 | 0.04142 | 0.07275 | 1.434 |  |
+| main_sine | ≥ 40 dB | 42.45 |  |  |  |  |
+| main_dc | ≤ 1.0 % | 0.0128 | 0.0128 | 0.0128 | 0.0024 |  |
+| wake_up | ≤ 10 us | 5.556 | 6.02 | 6.614 | 5.559 |  |
+| wake_up_mismatch | ≤ 10 us |  |  |  |  | 7.966 |
+| i_active | ≤ 80 uA | 53.01 |  |  |  |  |
+| i_pd | ≤ 2 uA | 0.05966 | 0.04278 | 0.07529 | 1.44 |  |
 | ota1_gain | ≥ 55 dB | 69.33 | 68.63 | 57.09 | 65.7 |  |
 | ota1_pm | ≥ 60 deg | 87.62 | 88.99 | 88.93 | 86.68 |  |
-| int1_settle | ≤ 0.8 us | 0.3027 | 0.3954 | 0.3444 | 0.2397 |  |
+| int1_settle | ≤ 0.8 us | 0.2916 | 0.3785 | 0.3298 | 0.2306 |  |
 | moscap_cv | ≤ 10 % | 1.953 | 2.656 | 3.198 | 1.572 |  |
 | moscap_overdrive | ≥ 0.1 V | 0.4393 | 0.2672 | 0.3887 | 0.6215 |  |
-| ota1_cm_pm | ≥ 45 deg | 85.23 | 83.68 | 86.72 | 85.25 |  |
+| ota1_cm_pm | ≥ 45 deg | 85.11 | 83.68 | 86.7 | 85.15 |  |
 | ota2_pm | ≥ 60 deg | 89.13 | 89.58 | 89.82 | 88.43 |  |
 | ota2_cm_pm | ≥ 45 deg | 84.77 | 84.62 | 86.57 | 84.39 |  |
-| bias_start | ≤ 10 us | 0.08347 | 0.09931 | 0.1166 | 0.1203 |  |
+| bias_start | ≤ 10 us | 0.08355 | 0.09958 | 0.1169 | 0.1207 |  |
 | review_o1_tg | ≤ 50 kohm |  | 29.14 | 13.1 |  |  |
 | review_o1_boot | ≤ 50 kohm |  | 0.2661 | 0.3891 |  |  |
 | review_o1_nlvt | ≤ 50 kohm |  | 1.707 | 2.467 |  |  |
@@ -81,31 +81,39 @@ of 5 uA.
 | review_o3_ota1 | ≥ 0 V | 0.06173 | 0.04927 | 0.02332 | 0.07256 |  |
 | review_o3_ota2 | ≥ 0 V | 0.06139 | 0.04894 | 0.03286 | 0.07224 |  |
 | review_l5_overdrive | ≥ 0.1 V | 0.3893 | 0.2172 | 0.3387 | 0.5715 |  |
-| review_l4_bs | ≤ 0.18 V | 4.366e-07 | 4.813e-08 | 3.48e-06 | 0.00016 |  |
-| review_l4_ready | ≤ 0.18 V | 3.485e-05 | 2.239e-05 | 3.156e-05 | 5.533e-05 |  |
+| review_l4_bs | ≤ 0.18 V | 3.501e-07 | 5.284e-09 | 3.417e-06 | 0.0001598 |  |
+| review_l4_ready | ≤ 0.18 V | 1.009e-05 | 1.339e-05 | 7.847e-06 | 9.641e-06 |  |
 | review_bias_ib1 | ≥ 2 uA | 3.191 | 2.223 | 3.028 | 4.465 |  |
 | offset_ota1 | ≤ 5 mV |  |  |  |  | 1.932 |
-| offset_comp | ≤ 30 mV |  |  |  |  | 13.44 |
-| swing_x1 | ≤ 0.1 V | 0.0735 | 0.0917 | 0.1062 | 0.0622 |  |
-| swing_x2 | ≤ 0.1 V | 0.0413 | 0.0598 | 0.0826 | 0.0286 |  |
-| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0856 |
-| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.0455 |
+| offset_comp | ≤ 30 mV |  |  |  |  | 13.45 |
+| swing_x1 | ≤ 0.1 V | 0.0712 | 0.0785 | 0.0801 | 0.0552 |  |
+| swing_x2 | ≤ 0.1 V | 0.0412 | 0.0454 | 0.0553 | 0.0257 |  |
+| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0699 |
+| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.0328 |
+| review_decisions | ≤ 0  | 0 | 0 | 0 | 0 |  |
+| review_decisions_held | ≤ 0  | 0 | 0 | 0 | 0 |  |
+| review_decisions_mismatch | ≤ 0  |  |  |  |  | 0 |
+| review_decisions_held_mismatch | ≤ 0  |  |  |  |  | 0 |
+| review_decisions_sine | ≤ 0  | 0 |  |  |  |  |
+| review_decisions_held_sine | ≤ 0  | 0 |  |  |  |  |
 | review_ready | ≤ 10 us | 9.747 | 9.748 | 9.747 | 9.747 |  |
 | review_ready_mismatch | ≤ 10 us |  |  |  |  | 9.747 |
 | review_bootsw_stress | ≤ 1.98 V |  |  |  | 2.002 |  |
 | crossing_ota1_gain | ≥ 55 dB |  |  |  | 48.84 |  |
 
-main_dc gives the same 0.0128% at every corner because the noiseless loop, with decisions that follow the
-summer's sign, produces the same bit pattern for a 0.3 V input at every corner. The mismatch samples move it
-(0.4 to 1.1% in that run, where no row applies; dc_agree_mismatch will carry each sample's offsets into the
-model). The active current is 53.0 uA at tt (75.0 uA at ff_hot, where no row applies). The wake-up with
-mismatch took 9.98 us in one of five samples before the VCMO buffer's pair and mirror were made four times
-larger (doc/failures.md); it is 8.09 us now.
+main_dc gives 0.0128% at tt, ss_cold and ss_hot and 0.0024% at ff_hot: the noiseless loop, with decisions
+that follow the summer's sign, produces nearly the same bit pattern for a 0.3 V input at every corner. The
+mismatch samples move it (0.43 to 1.16% in that run, where no row applies; dc_agree_mismatch will carry each
+sample's offsets into the model). The active current is 53.0 uA at tt (75.0 uA at ff_hot, where no row
+applies). The wake-up with mismatch is 7.97 us in the worst of five samples; it was 9.98 us before the VCMO
+buffer's pair and mirror were made four times larger (doc/failures.md). The review_decisions rows count, from
+READY on, comparator decisions against more than 30 mV of summer input and held decisions that change before
+the strobe falls; none did in any run.
 
 ![tran_sine at tt](doc/tran_sine_tt.png)
 
 The sine record at tt: 361 bits after READY and 16 skipped clocks, sinc3 decimation by 16 to a 16 kHz band,
-45.6 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms).
+42.5 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms).
 
 ![wake at tt](doc/wake_tt.png)
 
@@ -196,41 +204,45 @@ Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. On
 
 ## CPU budget
 
-CI is over its budget. On clean clones of the last two commits that changed code or configuration, `.ci/run`
-took 32.1 and 34.3 minutes on eight cores and 14,788 and 15,681 s of user time (4.11 and 4.36 core-hours),
-against 30 minutes and 2.8 core-hours. It has not been run on two cores, where the same user time would take
-at least 123 minutes. The table below is from the first of those two runs. The line ci_time in signoff/pending says so.
+On a clean clone of commit 05e4450, `.ci/run` took 21.5 minutes on eight cores and 9,570 s of user time
+(2.66 core-hours), against 30 minutes and 2.8 core-hours. It has not been run on two cores; the same user time
+would take about 80 minutes there, inside the 100 the plan allows, if a run costs no more alone than when
+eight share the machine (eight copies of one 40-clock tran_dc took 1.21 times the CPU time of one alone, so
+two cores should do better).
 
-A whole-circuit transient costs about 4.7 s of one core a clock when eight runs share the eight cores, and
-2.9 to 3.3 s alone (the 22-clock timing16 run at tt took 64 to 73 s). The StrongARM and the flip-flops need a
-5 ns maximum step, 1 ns points after every CLK edge and reltol = 1e-4 (doc/failures.md): a 20 ns step with
-looser absolute tolerances cut a quarter of the solver iterations, matched every bit over 22 clocks, and then
-flipped the latched comparator in a 190-clock run. About 480 transistors are BSIM4 devices, 149 of them in
-the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a clock.
+A whole-circuit transient costs about 3.5 s of one core a clock while eight runs share the eight cores. The
+decks integrate with Gear at reltol = 1e-3 and a 5 ns maximum step, with 1 ns points for 50 ns after each CLK
+rising edge and 31 ns after each falling edge (benches/gardelta_bench.inc). Against the trapezoidal
+reltol = 1e-4 decks that came before, a 40-clock tran_dc at tt took 28% fewer solver iterations with every bit
+the same. Longer steps or looser tolerances changed held comparator decisions in long runs
+(doc/failures.md), which tran_dc and tran_sine now count (review_decisions rows). About 480 transistors are
+BSIM4 devices, 149 of them in the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a
+clock.
 
 Seconds of each bench in that CI run, each run's wall time while eight runs shared the eight cores (which is
 close to its CPU time, since each ngspice run has one thread):
 
 | bench | clocks a run | runs | seconds, all runs | seconds, longest run |
 |---|---|---|---|---|
-| tran_dc | 268 | 4 corners and 3 mismatch samples | 8,788 | 1,284 |
-| wake | 4 cases of about 16 | 4 corners and 5 mismatch samples | 2,813 | 331 |
-| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,812 | 1,812 |
-| pd | 26 | 4 corners | 353 | 93 |
-| offset_comp | | 5 mismatch samples | 286 | 58 |
-| bias_start | | 4 corners, 3 cases | 248 | 55 |
-| comp_decide | 9 | 4 corners | 221 | 57 |
-| int1_step | | 4 corners | 96 | 25 |
-| bootsw_stress | 3 | ff_hot | 44 | 44 |
-| the other block benches | | | 47 | 4 |
-| total | | | 14,708 | |
+| tran_dc | 268 | 4 corners and 3 mismatch samples | 6,384 | 952 |
+| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,270 | 1,270 |
+| wake | 4 cases of about 10 | 4 corners and 5 mismatch samples | 1,113 | 131 |
+| pd | 26 | 4 corners | 267 | 70 |
+| comp_decide | 9 | 4 corners | 195 | 49 |
+| offset_comp | | 5 mismatch samples | 150 | 31 |
+| int1_step | | 4 corners | 75 | 19 |
+| bias_start | | 4 corners, 3 cases | 44 | 5 |
+| bootsw_stress | 3 | ff_hot | 39 | 39 |
+| the other block benches | | | 29 | 3 |
+| total | | | 9,567 | |
 
-signoff starts the sine record first, so it sets the wall time. It was cut from 560 to 384 clocks: the first
-256 to 537 kept bits of the 560-clock record gave 42.1 to 42.8 dB, and the 384-clock record gives 20 sinc3
-outputs at 32 kHz for the fit. pd now leaves power-down four clocks after READY instead of fourteen, and
-comp_decide takes steps of up to 0.2 ns instead of 0.05 ns, with the same decisions at tt. tran_dc's 268
-clocks are the 256-clock sinc2 window after READY, and its three mismatch samples belong to the locked row
-dc_agree_mismatch, so the remaining cut has to come from the cost of a clock.
+The rest of the user time is the build, `make test`, the layout checks and the planted faults. signoff starts
+the sine record first, so it sets the wall time. Against the run before these changes (15,681 s): the
+whole-circuit clock is cheaper (above); wake takes its final values two clocks after READY instead of eight;
+bias_start's 1 ms supply ramp steps at up to a 5000th of the ramp instead of 20 ns (same start times within
+0.3 ns, 52 s to 5 s a run); offset_comp steps at up to 0.2 ns instead of 0.1 ns (the same worst offset, each
+sample within one 0.5 mV input step). tran_dc's 268 clocks are the 256-clock sinc2 window after READY, and its
+three mismatch samples belong to the locked row dc_agree_mismatch.
 
 ## Files
 
