@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches import tran_dc
 from measure.bitstream import decision_errors
 
 PERIOD = 1953.125e-9
@@ -67,3 +68,28 @@ def test_garbled_inputs_raise():
         decision_errors(time, strobe, decision[:-1], difference, 0.9, 2e-3)
     with pytest.raises(ValueError):
         decision_errors(time[::-1], strobe, decision, difference, 0.9, 2e-3)
+
+
+def record(ready_time):
+    """A tran_dc record with the inputs above, wrong decisions in the first three strobes and READY at ready_time."""
+    time, strobe, decision, difference = waveforms(np.array([0.1, -0.1, 0.1, 0.1, -0.1, 0.05]))
+    early = time < 3 * PERIOD
+    decision[early] = 1.8 - decision[early]
+    return {
+        "time": time,
+        "v(ready)": np.where(time >= ready_time, 1.8, 0.0),
+        "v(xdut.strobe)": strobe,
+        "v(xdut.d)": decision,
+        "v(xdut.sp)": 0.9 + difference / 2,
+        "v(xdut.sn)": 0.9 - difference / 2,
+    }
+
+
+def test_decisions_count_from_ready():
+    assert tran_dc.decision_figures(record(3 * PERIOD), 1.8) == (3, 0, 0)
+    assert tran_dc.decision_figures(record(1 * PERIOD), 1.8) == (5, 2, 0)
+
+
+def test_decisions_without_ready_fail():
+    with pytest.raises(ValueError, match="READY"):
+        tran_dc.decision_figures(record(10 * PERIOD), 1.8)
