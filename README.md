@@ -204,13 +204,18 @@ Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. On
 
 ## CPU budget
 
-On a clean clone of commit 05e4450, `.ci/run` took 21.5 minutes on eight cores and 9,570 s of user time
-(2.66 core-hours), against 30 minutes and 2.8 core-hours. It has not been run on two cores; the same user time
-would take about 80 minutes there, inside the 100 the plan allows, if a run costs no more alone than when
-eight share the machine (eight copies of one 40-clock tran_dc took 1.21 times the CPU time of one alone, so
-two cores should do better).
+CI meets its budget only while the machine runs at its usual speed. On a clean clone of commit 05e4450,
+`.ci/run` took 21.5 minutes on eight cores and 9,570 s of user time (2.66 core-hours), against 30 minutes and
+2.8 core-hours. The next clean clone, of commit 4effb71 with the same circuits and benches, took 27.1 minutes
+and 12,270 s (3.41 core-hours): every bench ran about 1.25 times as long and printed the same figures. Just
+after it, a fixed 40-clock tran_dc deck took 218 s alone, against 164 s for the same
+deck with the same iteration count earlier in the day, so the machine itself was that much slower. The line
+ci_time in signoff/pending keeps both runs. CI has not been run on two cores; 9,570 s of user time would take
+about 80 minutes there, and 12,270 s about 102. Eight copies of one 40-clock tran_dc took 1.21 times the CPU
+time of one run alone, so two cores should need less user time than eight do.
 
-A whole-circuit transient costs about 3.5 s of one core a clock while eight runs share the eight cores. The
+In the first run a whole-circuit transient cost about 3.5 s of one core a clock while eight runs shared the
+eight cores. The
 decks integrate with Gear at reltol = 1e-3 and a 5 ns maximum step, with 1 ns points for 50 ns after each CLK
 rising edge and 31 ns after each falling edge (benches/gardelta_bench.inc). Against the trapezoidal
 reltol = 1e-4 decks that came before, a 40-clock tran_dc at tt took 28% fewer solver iterations with every bit
@@ -219,8 +224,8 @@ the same. Longer steps or looser tolerances changed held comparator decisions in
 BSIM4 devices, 149 of them in the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a
 clock.
 
-Seconds of each bench in that CI run, each run's wall time while eight runs shared the eight cores (which is
-close to its CPU time, since each ngspice run has one thread):
+Seconds of each bench in the first of those two runs, each run's wall time while eight runs shared the eight
+cores (which is close to its CPU time, since each ngspice run has one thread):
 
 | bench | clocks a run | runs | seconds, all runs | seconds, longest run |
 |---|---|---|---|---|
