@@ -204,15 +204,16 @@ Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. On
 
 ## CPU budget
 
-CI meets its budget only while the machine runs at its usual speed. On a clean clone of commit 05e4450,
-`.ci/run` took 21.5 minutes on eight cores and 9,570 s of user time (2.66 core-hours), against 30 minutes and
-2.8 core-hours. The next clean clone, of commit 4effb71 with the same circuits and benches, took 27.1 minutes
-and 12,270 s (3.41 core-hours): every bench ran about 1.25 times as long and printed the same figures. Just
-after it, a fixed 40-clock tran_dc deck took 218 s alone, against 164 s for the same
-deck with the same iteration count earlier in the day, so the machine itself was that much slower. The line
-ci_time in signoff/pending keeps both runs. CI has not been run on two cores; 9,570 s of user time would take
-about 80 minutes there, and 12,270 s about 102. Eight copies of one 40-clock tran_dc took 1.21 times the CPU
-time of one run alone, so two cores should need less user time than eight do.
+CI meets its budget only while the machine runs at its usual speed. Three clean clones of the same circuits
+and benches (commits 05e4450, 4effb71 and a656545, which differ in documents and tests) ran `.ci/run` in 21.5,
+27.1 and 24.3 minutes on eight cores with 9,570, 12,270 and 10,696 s of user time (2.66, 3.41 and 2.97
+core-hours), against 30 minutes and 2.8 core-hours, and printed identical figures. A fixed 40-clock tran_dc
+deck, run alone with the same 137,160 solver iterations each time, took 164 s before the first, 218 s after
+the second and 179 s after the third, so the machine's speed, not the benches, moved the time. At 164 s for
+that deck CI's user time is under the budget with 5% to spare; it needs the deck at about 172 s or less. The
+line ci_time in signoff/pending keeps the three runs. CI has not been run on two cores; 9,570 to 12,270 s of
+user time would take about 80 to 102 minutes there. Eight copies of one 40-clock tran_dc took 1.21 times the
+CPU time of one run alone, so two cores should need less user time than eight do.
 
 In the first run a whole-circuit transient cost about 3.5 s of one core a clock while eight runs shared the
 eight cores. The
@@ -224,7 +225,7 @@ the same. Longer steps or looser tolerances changed held comparator decisions in
 BSIM4 devices, 149 of them in the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a
 clock.
 
-Seconds of each bench in the first of those two runs, each run's wall time while eight runs shared the eight
+Seconds of each bench in the first of those runs, each run's wall time while eight runs shared the eight
 cores (which is close to its CPU time, since each ngspice run has one thread):
 
 | bench | clocks a run | runs | seconds, all runs | seconds, longest run |
