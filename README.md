@@ -208,9 +208,9 @@ CI meets its budget only while the machine runs at its usual speed. Three clean 
 and benches (commits 05e4450, 4effb71 and a656545, which differ in documents and tests) ran `.ci/run` in 21.5,
 27.1 and 24.3 minutes on eight cores with 9,570, 12,270 and 10,696 s of user time (2.66, 3.41 and 2.97
 core-hours), against 30 minutes and 2.8 core-hours, and printed identical figures. A fixed 40-clock tran_dc
-deck, run alone with the same 137,160 solver iterations each time, took 164 s before the first, 218 s after
-the second and 179 s after the third, so the machine's speed, not the benches, moved the time. At 164 s for
-that deck CI's user time is under the budget with 5% to spare; it needs the deck at about 172 s or less. The
+deck, with the same 137,160 solver iterations each time, took 159 s alone an hour before the first (164 s
+beside five other runs), and 218 s and 179 s alone after the second and the third, so the machine's speed,
+not the benches, moved the time. The first run is under the budget with 5% to spare. The
 line ci_time in signoff/pending keeps the three runs. CI has not been run on two cores; 9,570 to 12,270 s of
 user time would take about 80 to 102 minutes there. Eight copies of one 40-clock tran_dc took 1.21 times the
 CPU time of one run alone, so two cores should need less user time than eight do.
