@@ -100,8 +100,16 @@ def noise_figures(data, vdd, level=INPUT):
     return record, reference
 
 
+def print_decision_figures(data, vdd):
+    """Print the counts of decision_figures."""
+    decisions, wrong, flipped = decision_figures(data, vdd)
+    print(f"decisions = {decisions}")
+    print(f"decisions_wrong = {wrong}")
+    print(f"decisions_flipped = {flipped}")
+
+
 def decision_figures(data, vdd):
-    """Decisions of the comparator against its input from READY to the end, and held decisions that changed."""
+    """Comparator decisions against its input from READY to the end, and held decisions that changed."""
     time = data["time"]
     ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
     if ready.size == 0:
@@ -132,10 +140,7 @@ def main():
     print(f"x1_swing_v = {max(peaks['x1p'], peaks['x1n']):.4f}")
     print(f"x2_swing_v = {max(peaks['x2p'], peaks['x2n']):.4f}")
 
-    decisions, wrong, flipped = decision_figures(data, vdd)
-    print(f"decisions = {decisions}")
-    print(f"decisions_wrong = {wrong}")
-    print(f"decisions_flipped = {flipped}")
+    print_decision_figures(data, vdd)
 
     record, reference = noise_figures(data, vdd, level)
     print(f"noise_db = {record:.2f}")

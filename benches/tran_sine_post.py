@@ -45,10 +45,7 @@ def main():
     print(f"sndr_db = {sndr:.2f}")
     print(f"sine_amplitude_fs = {amplitude:.4f}")
     print(f"sine_clocks = {count}")
-    decisions, wrong, flipped = tran_dc.decision_figures(data, vdd)
-    print(f"decisions = {decisions}")
-    print(f"decisions_wrong = {wrong}")
-    print(f"decisions_flipped = {flipped}")
+    tran_dc.print_decision_figures(data, vdd)
 
 
 if __name__ == "__main__":

@@ -12,18 +12,26 @@ def rising_crossings(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def checked_record(time, **signals):
+    """time and the named signals as float arrays, after checking that they are one record.
+
+    Raises ValueError unless all are one-dimensional and of one length and time strictly increases.
+    """
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(value, dtype=float) for value in signals.values()]
+    if time.ndim != 1 or any(array.shape != time.shape for array in arrays):
+        raise ValueError(f"time, {', '.join(signals)} must be one-dimensional and of one length")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return [time] + arrays
+
+
 def sample_bits(time, clk, bs, threshold, first=0):
     """Sample BS at every rising crossing of CLK: +1 where BS is above threshold, else -1.
 
     The first `first` clocks are skipped.
     """
-    time = np.asarray(time, dtype=float)
-    clk = np.asarray(clk, dtype=float)
-    bs = np.asarray(bs, dtype=float)
-    if not (time.shape == clk.shape == bs.shape) or time.ndim != 1:
-        raise ValueError("time, clk and bs must be one-dimensional and of one length")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise ValueError("time is not strictly increasing")
+    time, clk, bs = checked_record(time, clk=clk, bs=bs)
 
     edges = rising_crossings(time, clk, threshold)
     if edges.size == 0:
@@ -44,22 +52,18 @@ def phase_end_samples(time, clk, threshold, value, settle=5e-9):
     return instants, np.interp(instants, time, value)
 
 
-def decision_errors(time, strobe, decision, difference, threshold, resolution, before=1e-9, settle=30e-9, hold=2e-9):
+def decision_errors(time, strobe, decision, difference, threshold, resolution, before=1e-9, settle=30e-9,
+                    hold=2e-9):
     """Comparator decisions that disagree with its input, and held decisions that changed.
 
     At every rising strobe edge, difference (positive input minus negative input) is read `before` the
-    edge, ahead of the strobe's kickback, and the decision `settle` after it; a decision is wrong where it is high for a difference below
-    -resolution or low for one above +resolution. The decision is read again `hold` before the strobe
-    falls; it is flipped where it differs from the first reading. A strobe still high at the end of the
-    record is not counted. Returns (decisions, wrong, flipped).
+    edge, ahead of the strobe's kickback, and the decision `settle` after it; a decision is wrong where it
+    is high for a difference below -resolution or low for one above +resolution. The decision is read
+    again `hold` before the strobe falls; it is flipped where it differs from the first reading. A strobe
+    still high at the end of the record is not counted. Returns (decisions, wrong, flipped).
     """
-    time = np.asarray(time, dtype=float)
-    arrays = [np.asarray(x, dtype=float) for x in (strobe, decision, difference)]
-    if time.ndim != 1 or any(x.shape != time.shape for x in arrays):
-        raise ValueError("time, strobe, decision and difference must be one-dimensional and of one length")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise ValueError("time is not strictly increasing")
-    strobe, decision, difference = arrays
+    time, strobe, decision, difference = checked_record(time, strobe=strobe, decision=decision,
+                                                        difference=difference)
 
     rises = rising_crossings(time, strobe, threshold)
     falls = rising_crossings(time, -strobe, -threshold)

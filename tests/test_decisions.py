@@ -17,9 +17,7 @@ def waveforms(inputs=INPUTS, sign=1, flip_at=None, end_high=False):
     phase = time / PERIOD - index
     strobe = np.where((phase >= 0.5) & (phase < 0.95), 1.8, 0.0)
     if end_high:
-        strobe[phase >= 0.5] = 1.8
-        strobe[index < count - 1] = np.where((phase[index < count - 1] >= 0.5) & (phase[index < count - 1] < 0.95),
-                                             1.8, 0.0)
+        strobe[(index == count - 1) & (phase >= 0.5)] = 1.8
     difference = inputs[index]
     delayed = np.clip(np.floor((time - 0.5 * PERIOD - 1e-9) / PERIOD).astype(int), 0, count - 1)
     decision = np.where(sign * inputs[delayed] > 0, 1.8, 0.0)
@@ -71,7 +69,7 @@ def test_garbled_inputs_raise():
 
 
 def record(ready_time):
-    """A tran_dc record with the inputs above, wrong decisions in the first three strobes and READY at ready_time."""
+    """A tran_dc record with wrong decisions in its first three strobes and READY at ready_time."""
     time, strobe, decision, difference = waveforms(np.array([0.1, -0.1, 0.1, 0.1, -0.1, 0.05]))
     early = time < 3 * PERIOD
     decision[early] = 1.8 - decision[early]
