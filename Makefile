@@ -13,9 +13,17 @@ HD_VERILOG = $(HD_LIB)/verilog
 
 SEQ_DIR = build/gd_seq
 
-.PHONY: all seq test test-python test-seq test-seq-rtl test-seq-gates signoff sim crossings plots clean
+.PHONY: all deps seq test test-python test-seq test-seq-rtl test-seq-gates signoff sim crossings plots clean
 
 all: seq
+
+# Python packages, pinned; the stamp keeps a second make from asking pip again
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build
+	touch $@
 
 # sequencer synthesis
 seq: $(SEQ_DIR)/gd_seq.spice
@@ -41,9 +49,9 @@ $(SEQ_DIR)/gd_seq.spice: $(SEQ_DIR)/gd_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(HD_SPICE) $@
 
 # tests
-test: seq test-python test-seq
+test: deps seq test-python test-seq
 
-test-python:
+test-python: deps
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 test-seq: test-seq-rtl test-seq-gates
@@ -63,11 +71,18 @@ test-seq-gates: $(SEQ_DIR)/gd_seq.v
 BENCH  ?= tran_dc
 CORNER ?= tt
 
-signoff: seq layout
-	signoff run signoff/int1.toml
-	signoff run signoff/gardelta.toml
+# every configuration in signoff/; make -k runs the others when one fails
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS    = $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
 
-sim: seq layout
+.PHONY: $(SIGNOFF_RUNS)
+
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: deps seq layout
+	signoff run signoff/$*.toml
+
+sim: deps seq layout
 	signoff sim signoff/gardelta.toml $(BENCH) --corner $(CORNER)
 
 # crossings of the specification's ranges, outside CI; doc/crossings.md records what they printed
@@ -77,7 +92,7 @@ CROSSING_BLOCKS  = bias_start switch_ron comp_decide offset_comp ota1_loop ota1_
                    bootsw_stress
 JOBS            ?= 6
 
-crossings: seq layout
+crossings: deps seq layout
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) -j $(JOBS) --samples 0 \
 	    --out build/crossings/blocks | tee build/crossings/blocks.log
@@ -98,8 +113,9 @@ layout:
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/gd_int1_png.py build/layout/gd_int1.gds doc/gd_int1_layout.png
 
-# datasheet plots from the waveforms of the last sign-off run (needs matplotlib)
-plots:
+# datasheet plots from the records of the last sign-off run
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements-plots.txt
 	$(PYTHON) scripts/plots.py
 
 clean:

@@ -55,8 +55,8 @@ Xs2xp c2lp p1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 Xs2xn c2ln p1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs2cp c2lp p2b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs2cn c2ln p2b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCs2p c2rp c2lp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCs2n c2rn c2ln sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCs2p c2rp c2lp sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
+XCs2n c2rn c2ln sky130_fd_pr__cap_mim_m3_1 w=11.07 l=11.07
 Xs2rp c2rp p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs2rn c2rn p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs2vp c2rp p2 vgp 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,8 +65,8 @@ Xs2vn c2rn p2 vgn 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * phase 1 load: the summer's x2 branch
 Xsup outp a2p p1 p1b vdd 0 gd_tg
 Xsun outn a2n p1 p1b vdd 0 gd_tg
-XCa2p vcmo a2p sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81
-XCa2n vcmo a2n sky130_fd_pr__cap_mim_m3_1 w=11.81 l=11.81
+XCa2p vcmo a2p sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09
+XCa2n vcmo a2n sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09
 
 * wire loads
 Cwxp outp 0 10f

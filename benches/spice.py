@@ -37,16 +37,23 @@ def signoff_environment():
         raise SimulationError(f"not run by signoff: {missing} is not set") from None
 
 
+INCLUDED_CELL = re.compile(r"^\.include\s+cells/(\w+)\.spice\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
 def compose(template, header, netlist, params=None, extra=()):
     """The template deck with the corner header and cells after its title line.
 
+    The template's own includes of cells that the netlist defines are dropped, as signoff does for a deck.
     params override the template's own .param defaults; extra lines go before .end.
     """
     lines = Path(template).read_text().splitlines()
     if not lines or lines[0].startswith("."):
         raise SimulationError(f"{template}: a deck starts with a title line")
+    defined = {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
     deck = [lines[0], f".include {header}", f".include {netlist}"]
-    body = lines[1:]
+    body = [line for line in lines[1:]
+            if not (INCLUDED_CELL.match(line.strip()) and INCLUDED_CELL.match(line.strip())[1].lower() in defined)]
     end = next((i for i, line in enumerate(body) if line.strip().lower() == ".end"), None)
     if end is None:
         raise SimulationError(f"{template}: no .end line")

@@ -9,19 +9,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import spice
+from benches import model_blocks, spice
 from measure import bitstream, decimate, loop, waveform
+from model import figures, parameters
 
 FULL_SCALE = 0.5
 REFERENCE = 1.2125 - 0.5875
 INPUT = 0.3
+TCLK = 1.953125e-6
 COMMON_MODE = 0.9
 WINDOW = 256
 DECISION_RESOLUTION = 30e-3   # the comparator's offset budget (offset_comp): a decision against more is wrong
 NOISE_RATIO = 16
 STATES = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
 COMPARATOR = ["v(xdut.sp)", "v(xdut.sn)", "v(xdut.strobe)", "v(xdut.d)"]
-VECTORS = ["v(clk)", "v(bs)", "v(ready)", "i(vdd)"] + STATES + COMPARATOR
+GROUNDS = ["v(xdut.vg1p)", "v(xdut.vg1n)"]
+VECTORS = ["v(clk)", "v(bs)", "v(ready)", "i(vdd)"] + STATES + COMPARATOR + GROUNDS
 
 
 def window_edges(data, vdd):
@@ -120,6 +123,32 @@ def decision_figures(data, vdd):
                                      DECISION_RESOLUTION)
 
 
+def loop_offset(data, vdd):
+    """Mean difference of int1's virtual grounds at the end of phase 2 in the window, OTA 1's offset in the loop."""
+    start, stop = window_edges(data, vdd)
+    time = data["time"]
+    ends = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2) - 5e-9
+    ends = ends[(ends > start) & (ends <= stop)]
+    difference = data["v(xdut.vg1p)"] - data["v(xdut.vg1n)"]
+    return float(np.mean(np.interp(ends, time, difference)))
+
+
+def loop_clocks(data, vdd):
+    """Clocks that the loop ran: from the one before READY rose, when RST fell, to the end of the record."""
+    time = data["time"]
+    ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
+    if ready.size == 0:
+        raise ValueError("READY never rose")
+    edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
+    return int(np.sum(edges >= ready[0] - TCLK / 2)) + 1
+
+
+def model_agreement(modulator, level, clocks, estimate):
+    """The model's noiseless sinc2 estimate for the same input and clocks, and its distance in % of full scale."""
+    model = figures.dc_estimate(modulator, level, clocks, WINDOW)
+    return model, abs(model - estimate) / FULL_SCALE * 100
+
+
 def main():
     header, netlist, run_dir = spice.signoff_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -146,6 +175,19 @@ def main():
     print(f"noise_db = {record:.2f}")
     print(f"noise_ideal_db = {reference:.2f}")
     print(f"noise_excess_db = {record - reference:.2f}")
+
+    # The block benches draw their own mismatch, so a sample's OTA 1 offset is taken from its own record.
+    blocks = model_blocks.parameters(header, netlist, run_dir / "model", float(os.environ["SIGNOFF_TEMP"]))
+    in_loop = loop_offset(data, vdd)
+    print(f"ota1_offset_blocks_mv = {blocks['integrator1']['offset'] * 1e3:.4f}")
+    print(f"ota1_offset_loop_mv = {in_loop * 1e3:.4f}")
+    if os.environ.get("SIGNOFF_SEED"):
+        blocks["integrator1"]["offset"] = in_loop
+    path = run_dir / "model_parameters.json"
+    parameters.save(path, blocks)
+    model, agreement = model_agreement(parameters.load(path), level, loop_clocks(data, vdd), estimate)
+    print(f"dc_model_v = {model:.6f}")
+    print(f"dc_agree_pct_fs = {agreement:.4f}")
 
 
 if __name__ == "__main__":

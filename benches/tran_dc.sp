@@ -15,9 +15,9 @@ Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bs) v(ready) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-+ v(xdut.sp) v(xdut.sn) v(xdut.strobe) v(xdut.d)
++ v(xdut.sp) v(xdut.sn) v(xdut.strobe) v(xdut.d) v(xdut.vg1p) v(xdut.vg1n)
 run
 wrdata tran_dc.txt v(clk) v(bs) v(ready) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-+ v(xdut.sp) v(xdut.sn) v(xdut.strobe) v(xdut.d)
++ v(xdut.sp) v(xdut.sn) v(xdut.strobe) v(xdut.d) v(xdut.vg1p) v(xdut.vg1n)
 .endc
 .end

@@ -43,9 +43,14 @@ run outside CI was made and its result is written here, and "open" where the cov
    * - L1
      - Full scale equal to the DAC level overloads the loop.
      - high
-     - VREFP - VREFN = 0.625 V, so full scale is 80% of the DAC level.
-     - a model sweep of DC inputs and an overload case; the model is not built yet
-     - open
+     - VREFP - VREFN = 0.625 V, so full scale is 80% of the DAC level. The model's first sweep found x1 at
+       0.106 V and x2 at 0.19 V at ss, so Cs1 is now 0.74 pF and Cs2 0.25 pF, with Ca1 and Ca2 raised to
+       keep a1 c1 = 2 a0 and a2 c1 c2 = a0 (doc/failures.md).
+     - model_sndr at every corner: DC inputs from -0.5 to +0.5 V in 25 mV steps, the -3 dBFS sine, and
+       0.55 V for 200 clocks followed by 0 V, held by rows review_l1_dc_x1, review_l1_dc_x2,
+       review_l1_sine_x1, review_l1_sine_x2 and review_l1_overload. The overload on transistors at
+       ss_cold has not been run.
+     - covered
    * - L2
      - Fixed VCMO and VCMI levels lose the MOSCAP drive over temperature and supply.
      - high
@@ -91,8 +96,9 @@ run outside CI was made and its result is written here, and "open" where the cov
      - The noise budget was SNR, not SNDR.
      - medium
      - SNDR budget with HD2 and HD3 at -95 dBFS.
-     - model_sndr printing snr_db and sdr_db; the model is not built yet
-     - open
+     - model_sndr prints snr_db, sdr_db, hd2_dbc and hd3_dbc beside sndr_db at every corner, with the
+       in-band noise of each source, held by rows review_b3_snr and review_b3_sdr.
+     - covered
    * - B4
      - OTA 1's output swing did not fit 1.62 V for a 0.3 V step read from zero.
      - medium

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The README's results table, a row a figure and a column a corner, from a sign-off run's spec/values.csv."""
+"""Results tables from a sign-off run's spec/values.csv: a column a corner (README), or the worst value of each
+row with its corner and source (datasheet, --worst)."""
 
 import argparse
 import csv
@@ -10,17 +11,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
+# what each bench simulates; every deck that holds the first integrator simulates its extraction
+EXTRACTED = {"ota1_loop", "int1_step", "offset_ota1", "ota1_sat", "tran_dc", "tran_sine", "wake", "pd"}
+SOURCES = {"model_sndr": "model, from block runs with gd_int1 extracted",
+           "seq_bench": "RTL and gate netlist in Icarus",
+           "seq_flow": "routed layout, OpenROAD"}
+
+
+def source(figure):
+    """Where the figure of a row comes from, by its bench."""
+    bench = figure.split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if bench == "tran_dc" and figure.endswith("dc_agree_pct_fs"):
+        return "model against transistors, gd_int1 extracted"
+    return "transistors, gd_int1 extracted" if bench in EXTRACTED else "schematic"
+
+
+def spec_rows(config):
+    """The [[spec]] tables of a configuration, those of the file it includes first."""
+    data = tomllib.loads(Path(config).read_text())
+    included = spec_rows(ROOT / data["include"]) if "include" in data else []
+    return included + data.get("spec", [])
+
 
 def limits(config):
     """{row: (bound text, unit)} from the [[spec]] tables of a configuration and the files it includes."""
-    spec = []
-    files = [config]
-    while files:
-        data = tomllib.loads(files.pop().read_text())
-        spec += data.get("spec", [])
-        files += [ROOT / data["include"]] if "include" in data else []
     return {row["name"]: (f"≥ {row['min']}" if "min" in row else f"≤ {row['max']}", row.get("unit", ""))
-            for row in spec}
+            for row in spec_rows(config)}
 
 
 def table(values, bounds):
@@ -44,16 +62,38 @@ def table(values, bounds):
     return "\n".join(lines)
 
 
+def worst_table(values, config):
+    """Worst value of each row over all its runs, where it occurred and its source; rows without a value say so."""
+    lines = ["| row | limit | worst | where | source |", "|---|---|---|---|---|"]
+    for row in spec_rows(config):
+        name = row["name"]
+        bound = f"≥ {row['min']}" if "min" in row else f"≤ {row['max']}"
+        unit = row.get("unit", "")
+        runs = [(float(record["value"]), record["where"]) for record in values if record["row"] == name]
+        if runs:
+            value, where = (min if "min" in row else max)(runs)
+            worst = f"{value:.4g} {unit}".strip()
+        else:
+            worst, where = "not measured", ""
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {name}{stretch} | {bound} {unit} | {worst} | {where} | {source(row['figure'])} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", nargs="?", default=str(ROOT / "build/signoff/gardelta/spec/values.csv"))
     parser.add_argument("--config", default=str(ROOT / "signoff/gardelta.toml"))
+    parser.add_argument("--worst", action="store_true", help="the datasheet's table")
     args = parser.parse_args()
     with open(args.values) as handle:
         values = list(csv.DictReader(handle))
     if not values:
         sys.exit(f"{args.values}: no values")
-    print(table(values, limits(Path(args.config))))
+    if args.worst:
+        print(worst_table(values, Path(args.config)))
+    else:
+        print(table(values, limits(Path(args.config))))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,51 @@
+OTA 1 input-referred noise and offset in the first integrator core
+.include cells/gd_int1.spice
+
+* supply, bias and references
+Vdd vdd 0 {vdd}
+Vpd pd_s 0 0
+Rpd pd_s pd 1k
+Vrst rst_s 0 0
+Rrst rst_s rst 1k
+Xbias vdd 0 pd rst ib1 ib2 vcmi vcmo biasok gd_bias
+Xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* phase 2 levels, preset open
+Vp1 p1 0 0
+Vp1b p1b 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp2b p2b 0 0
+Vpre pre 0 0
+Vpreb preb 0 {vdd}
+
+* the noise input sits between the P-side virtual ground and the OTA gate
+Vnoise otap vgp dc 0 ac 1
+Xint1 vdd 0 vgp vgn otap vgn outp outn cmc cmfb ib1 vcmi vcmo p1 p1b p2 p2b pre preb pd gd_int1
+
+* DC-only servos as in offset_ota1: each output follows its own virtual ground shifted by VCMO - VCMI.
+* The virtual grounds are held at AC, so the OTA runs open loop into its MOSCAP load above DC.
+Lsvp outp svp 1e12
+Bsvp svp vgp V = v(vcmo) - v(vcmi)
+Lsvn outn svn 1e12
+Bsvn svn vgn V = v(vcmo) - v(vcmi)
+Bsvc svc 0 V = (v(outp) + v(outn))/2 - v(vcmo) + v(xint1.vbcm)
+Lsvc svc cmc 1e12
+Cacp vgp 0 1
+Cacn vgn 0 1
+
+.nodeset v(outp)={0.753*vdd} v(outn)={0.753*vdd} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd} v(cmc)=0.5
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+op
+let offset_mv = (v(vgp) - v(vgn)) * 1000
+echo "ota1_offset_signed_mv = $&offset_mv"
+
+* differential output noise referred to the input source
+noise v(outp, outn) vnoise dec 10 1 1e8 1
+setplot noise1
+wrdata ota1_noise.txt inoise_spectrum
+.endc
+.end

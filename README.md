@@ -28,12 +28,16 @@ PD  --> [gd_bias] ----> IB1 IB2 VCMO VCMI BIASOK --> [gd_seq] --> RST CLKEN READ
 
 The loop is
 
-    x1[n+1] = x1[n] + c1 (u[n] - v[n])       c1 = Cs1/Cint1, about 0.13
-    x2[n+1] = x2[n] + c2 x1[n]               c2 = Cs2/Cint2, about 0.35
+    x1[n+1] = x1[n] + c1 (u[n] - v[n])       c1 = Cs1/Cint1, about 0.115
+    x2[n+1] = x2[n] + c2 x1[n]               c2 = Cs2/Cint2, about 0.18
     y[n]    = a0 u[n] + a1 x1[n] + a2 x2[n]  a1 c1 = 2 a0, a2 c1 c2 = a0, so NTF = (1 - z^-1)^2
     v[n]    = +-(VREFP - VREFN) = +-0.625 V
 
-so the ±0.5 V full scale is 80% of the DAC level.
+so the ±0.5 V full scale is 80% of the DAC level. c1 and c2 are set so that every MOSCAP stays inside
+±0.1 V of its bias for any DC input up to full scale at every corner, which the model's sweep holds.
+
+doc/datasheet.md is the macro's datasheet: pins, operating conditions, every row of the specification with
+its worst figure, and the main curves.
 
 ## Results
 

@@ -164,3 +164,24 @@ the whole gate charge of the comparator's devices, which may be why the step err
 through (not confirmed); chgtol = 1e-16 C cost as many iterations as the old decks. The decks keep the 5 ns
 step with the longer comb, and tran_dc and tran_sine count decisions against the summer input and held
 decisions that change from READY on (review_decisions rows); a strobe too short to read fails the run.
+
+## The model's first cut let the common mode of the charges run free
+
+The first model integrated each side's charge on its own and took each output as the voltage of its own
+MOSCAP. With the fitted C(V), whose first-order term is about 0.09 per volt, both sides' voltages carried an
+even-order term of one sign, and int2 integrated it without bound, so x2 reached 0.17 V in the sine record at
+tt against 0.05 V with a linear C. In the circuit the CMFB holds each output pair about VCMO, so the virtual
+grounds take the common mode of the two MOSCAP voltages, and Cs returns it as charge in the next phase 2.
+The model now does the same: each output is half the difference of its MOSCAP pair, and each side's charge
+takes Cs times the virtual ground's common-mode shift. The swings fell to the linear case's values.
+
+## The integrators left the MOSCAP window at the slow corners
+
+c1 and c2 had been set from tran_dc's swings at one input, 0.3 V, which is 0.48 of the DAC level and makes a
+short limit cycle. The model's DC sweep from -0.5 to +0.5 V in 25 mV steps found x1 at 0.106 V and x2 at
+0.19 V at ss_cold and ss_hot, where the MIM capacitors are 12% high, against the MOSCAP window of 0.1 V
+(crossings had already shown x2 at 0.157 V on transistors at +-0.5 V). Cs1 went from 0.85 to 0.74 pF and Cs2
+from 0.5 to 0.25 pF, and Ca1 and Ca2 rose from 200 and 286 fF to 237 and 672 fF to keep a1 c1 = 2 a0 and
+a2 c1 c2 = a0. The model then gave at most 0.098 V for x1 (the sine at ss_cold) and 0.085 V for x2 (the DC
+sweep at ss_cold), and 77.1 dB of SNDR at ss_hot against 77.4 dB before (signoff sim model_sndr at the four
+corners, schematic blocks with gd_int1 extracted).
