@@ -26,7 +26,7 @@ Vrefn refn_s 0 0.5875
 Rrefn refn_s refn 1k
 Xdacp c1lp dpb refp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdacn c1lp dn refn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCs1 c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
+XCs1 c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11
 Vcm cm_s 0 {0.216*vdd}
 Rcm cm_s c1rp 1k
 Cwc1lp c1lp 0 25f
@@ -35,7 +35,7 @@ Cwc1lp c1lp 0 25f
 Vinn inn_s 0 {1.8 - vinp}
 Rinn inn_s inn 1k
 Xbootn vdd 0 inn c1ln p1d p1db gd_bootsw
-XCs1n c1rp c1ln sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
+XCs1n c1rp c1ln sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11
 Cwc1ln c1ln 0 25f
 Xsu1 sa1 sb1 p1d p1db vdd 0 gd_tg
 Xsu2 sa1 sb2 p1d p1db vdd 0 gd_tg

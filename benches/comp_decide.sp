@@ -70,10 +70,10 @@ xsux2n x2n a2n p1d p1db vdd 0 gd_tg
 * summer weights as in the top level
 xca0p sp a0p sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
 xca0n sn a0n sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-xca1p sp a1p sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
-xca1n sn a1n sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
-xca2p sp a2p sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09
-xca2n sn a2n sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09
+xca1p sp a1p sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
+xca1n sn a1n sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
+xca2p sp a2p sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
+xca2n sn a2n sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
 
 * summer reset after the decision: branch plates shorted in pairs, sum nodes to VCMO
 xsru a0p a0n p2d p2db vdd 0 gd_tg

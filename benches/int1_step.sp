@@ -61,8 +61,8 @@ Xlbnn c1ln p2d bn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 Xlbnp c1ln p2db bn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cs1 and its right-plate switches
-XCs1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
-XCs1n c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
+XCs1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11
+XCs1n c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11
 Xs1cmp c1rp p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1cmn c1rn p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1vgp c1rp p2 vgp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,8 +83,8 @@ Xs2vp c2rp p2 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xs2vn c2rn p2 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsup x1p a1p p1 p1b vdd 0 gd_tg
 Xsun x1n a1n p1 p1b vdd 0 gd_tg
-XCa1p vcmo a1p sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
-XCa1n vcmo a1n sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
+XCa1p vcmo a1p sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
+XCa1n vcmo a1n sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
 
 * wire loads
 Cwxp x1p 0 10f
@@ -103,7 +103,7 @@ Vcalg calg 0 {0.753*vdd} ac 1
 Vcals cals 0 {0.216*vdd}
 Xcalm calg cals vdd gd_moscap
 Vcalc calc 0 0.9 ac 1
-XCcal calc 0 sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
+XCcal calc 0 sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11
 
 .control
 set noaskquit

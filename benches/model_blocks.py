@@ -124,10 +124,17 @@ def ota1_noise(header, netlist, run_dir):
 def comparator(header, netlist, run_dir):
     """Thresholds after a high and a low decision (V) and the input-referred noise (V rms).
 
+    The thresholds are the difference on every summer branch, so the ideal weighted sum, at which the
+    decision turns, with the kickback into the top level's summer capacitors and switches.
+
     The noise is the input stage's density near the start of a decision over a bandwidth of one over twice
     the decision time at 1 mV, an estimate because ngspice has no periodic noise analysis.
     """
-    folder, log = run("model_comp", header, netlist, run_dir)
+    sizes, load = top_level_capacitors(TOP.read_text())
+    summer = [f"{name} s{name[-1].lower()} a{name[3]}{name[-1].lower()} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
+              for name, (w, l) in sizes.items() if name.startswith("XCa")]
+    summer += [f"Cwsp sp 0 {load}", f"Cwsn sn 0 {load}"]
+    folder, log = run("model_comp", header, netlist, run_dir, summer)
     spectrum = read_wrdata(folder / "comp_noise.txt", ["inoise_spectrum"])
     density = float(np.interp(np.log(COMPARATOR_NOISE_HZ), np.log(spectrum["frequency"]),
                               spectrum["inoise_spectrum"]))

@@ -44,8 +44,8 @@ Vzc cmc cmfb 0 ac 0
 Izc 0 cmc 0 ac 0
 
 * Cs1 and its switches: on the virtual grounds in phase 2
-XCs1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
-XCs1n c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
+XCs1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11
+XCs1n c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11
 Xs1cmp c1rp p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1cmn c1rn p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs1vgp c1rp p2 vgp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,8 +66,8 @@ Xs2rp c2rp p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xs2rn c2rn p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsup outp a1p p1 p1b vdd 0 gd_tg
 Xsun outn a1n p1 p1b vdd 0 gd_tg
-XCa1p vcmo a1p sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
-XCa1n vcmo a1n sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
+XCa1p vcmo a1p sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
+XCa1n vcmo a1n sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
 
 * wire loads outside the core
 Cwc1rp c1rp 0 5f

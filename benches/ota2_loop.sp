@@ -65,8 +65,8 @@ Xs2vn c2rn p2 vgn 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * phase 1 load: the summer's x2 branch
 Xsup outp a2p p1 p1b vdd 0 gd_tg
 Xsun outn a2n p1 p1b vdd 0 gd_tg
-XCa2p vcmo a2p sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09
-XCa2n vcmo a2n sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09
+XCa2p vcmo a2p sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
+XCa2n vcmo a2n sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
 
 * wire loads
 Cwxp outp 0 10f

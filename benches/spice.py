@@ -41,6 +41,12 @@ INCLUDED_CELL = re.compile(r"^\.include\s+cells/(\w+)\.spice\s*$", re.IGNORECASE
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
+def _defined_cell(line, defined):
+    """True where line includes a cell of ours that the netlist already defines."""
+    found = INCLUDED_CELL.match(line.strip())
+    return bool(found) and found[1].lower() in defined
+
+
 def compose(template, header, netlist, params=None, extra=()):
     """The template deck with the corner header and cells after its title line.
 
@@ -52,8 +58,7 @@ def compose(template, header, netlist, params=None, extra=()):
         raise SimulationError(f"{template}: a deck starts with a title line")
     defined = {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
     deck = [lines[0], f".include {header}", f".include {netlist}"]
-    body = [line for line in lines[1:]
-            if not (INCLUDED_CELL.match(line.strip()) and INCLUDED_CELL.match(line.strip())[1].lower() in defined)]
+    body = [line for line in lines[1:] if not _defined_cell(line, defined)]
     end = next((i for i, line in enumerate(body) if line.strip().lower() == ".end"), None)
     if end is None:
         raise SimulationError(f"{template}: no .end line")

@@ -34,8 +34,8 @@ XdacNP C1LN DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 XdacNN C1LN DP VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cs1, bottom plate on the driven side
-XCs1P C1RP C1LP sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09 $ 0.74 pF: c1 = 0.115 with 6.4 pF of MOSCAP keeps x1
-XCs1N C1RN C1LN sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09 $ inside +-0.1 V at ss (0.85 pF reached 0.106 V in the model's DC sweep)
+XCs1P C1RP C1LP sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11 $ 0.67 pF: c1 = 0.103 with 6.4 pF of MOSCAP keeps x1 within
+XCs1N C1RN C1LN sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11 $ 0.09 V at ss (0.85 pF reached 0.106 V in the model's DC sweep)
 
 * integrator 1 right plates
 Xs1cmP C1RP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.35 V level, about 1 kohm at ss_cold
@@ -77,10 +77,10 @@ XsuX2N X2N A2N P1D P1DB VDD VSS gd_tg
 * summer weights a0 : a1 : a2 = 1 : 2/c1 : 1/(c1 c2)
 XCa0P SP A0P sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46 $ 13.6 fF, the smallest weight, scaled with Cs1
 XCa0N SN A0N sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 $ 237 fF = 17.4 a0
-XCa1N SN A1N sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
-XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09 $ 672 fF = 49.3 a0
-XCa2N SN A2N sky130_fd_pr__cap_mim_m3_1 w=18.09 l=18.09
+XCa1P SP A1P sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33 $ 263 fF = 19.3 a0
+XCa1N SN A1N sky130_fd_pr__cap_mim_m3_1 w=11.33 l=11.33
+XCa2P SP A2P sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09 $ 740 fF = 54.3 a0
+XCa2N SN A2N sky130_fd_pr__cap_mim_m3_1 w=19.09 l=19.09
 
 * summer reset after the decision (P2D): branch plates shorted in pairs, sum nodes to VCMO
 XsrU A0P A0N P2D P2DB VDD VSS gd_tg

@@ -44,7 +44,7 @@ run outside CI was made and its result is written here, and "open" where the cov
      - Full scale equal to the DAC level overloads the loop.
      - high
      - VREFP - VREFN = 0.625 V, so full scale is 80% of the DAC level. The model's first sweep found x1 at
-       0.106 V and x2 at 0.19 V at ss, so Cs1 is now 0.74 pF and Cs2 0.25 pF, with Ca1 and Ca2 raised to
+       0.106 V and x2 at 0.19 V at ss, so Cs1 is now 0.67 pF and Cs2 0.25 pF, with Ca1 and Ca2 raised to
        keep a1 c1 = 2 a0 and a2 c1 c2 = a0 (doc/failures.md).
      - model_sndr at every corner: DC inputs from -0.5 to +0.5 V in 25 mV steps, the -3 dBFS sine, and
        0.55 V for 200 clocks followed by 0 V, held by rows review_l1_dc_x1, review_l1_dc_x2,

@@ -76,7 +76,7 @@ class Comparator:
 
 @dataclass
 class Noise:
-    """Input-referred noise of each stage, differential; white terms are variances per clock."""
+    """Block noise figures, input-referred and differential; sampling_variances turns them into variances a clock."""
     temperature: float = 300.0           # K
     ota1_white: float = 0.0              # V^2/Hz
     ota1_bandwidth: float = 0.0          # closed-loop crossover in the integrating phase, Hz

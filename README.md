@@ -28,7 +28,7 @@ PD  --> [gd_bias] ----> IB1 IB2 VCMO VCMI BIASOK --> [gd_seq] --> RST CLKEN READ
 
 The loop is
 
-    x1[n+1] = x1[n] + c1 (u[n] - v[n])       c1 = Cs1/Cint1, about 0.115
+    x1[n+1] = x1[n] + c1 (u[n] - v[n])       c1 = Cs1/Cint1, about 0.10
     x2[n+1] = x2[n] + c2 x1[n]               c2 = Cs2/Cint2, about 0.18
     y[n]    = a0 u[n] + a1 x1[n] + a2 x2[n]  a1 c1 = 2 a0, a2 c1 c2 = a0, so NTF = (1 - z^-1)^2
     v[n]    = +-(VREFP - VREFN) = +-0.625 V
@@ -41,36 +41,45 @@ its worst figure, and the main curves.
 
 ## Results
 
-The table below comes from CI's sign-off run (`signoff run signoff/gardelta.toml`) on a clean clone of this
-tree (commit 05e4450), on 2026-12-24. Every bench that contains the first integrator simulates its capacitance-only extraction
-(gd_int1 is drawn); every other block is its hand-written transistor netlist with junction areas and estimated
-wire loads, so signoff reports the rows as met on the schematic. Each entry is the worst value at that
-corner, and the last column is the worst of the mismatch samples at tt. The transistor runs are noiseless
-transients, so tran_sine and tran_dc show quantisation, distortion and settling only; noise will be estimated
-from .noise in the model. Rows of the specification that need the model, the sequencer's own bench or its
-flow are not built yet and are listed in signoff/pending, with the rows that are measured and unmet
-(review_bootsw_stress, crossing_ota1_gain). The rows named review_*, offset_*, swing_*
-and crossing_* are our own and hold the covers of the design review (doc/design_review.rst). The table is
-made from the run's spec/values.csv by scripts/results_table.py; review_bias_ib1 also has an upper bound
-of 5 uA.
+The table below comes from the sign-off run of .ci/run on a clean clone of commit 0565767 on 2026-12-24, in
+which signoff/gardelta.toml ended SIGNOFF OPEN (61 of 63 spec items met, the other two listed in
+signoff/pending) and signoff/int1.toml ended SIGNOFF PASS, with all four planted faults caught. Every bench
+that contains the first integrator simulates its capacitance-only extraction (gd_int1 is drawn); every other
+block is its hand-written transistor netlist with junction areas and estimated wire loads, so signoff reports
+the rows as met on the schematic. The rows sndr, sndr_stretch and review_l1_* and review_b3_* are the
+model's, from block runs made in the same bench at that corner, and dc_agree compares the model with the
+transistors. Each entry is the worst value at that corner, and the last column is the worst of the mismatch
+samples at tt. The transistor runs are noiseless transients, so tran_sine and tran_dc show quantisation,
+distortion and settling only. The rows named review_*, offset_*, swing_* and crossing_* are our own and hold
+the covers of the design review (doc/design_review.rst). The table is made from the run's spec/values.csv by
+scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
 |---|---|---|---|---|---|---|
-| main_sine | ≥ 40 dB | 42.45 |  |  |  |  |
-| main_dc | ≤ 1.0 % | 0.0128 | 0.0128 | 0.0128 | 0.0024 |  |
-| wake_up | ≤ 10 us | 5.556 | 6.02 | 6.614 | 5.559 |  |
-| wake_up_mismatch | ≤ 10 us |  |  |  |  | 7.966 |
+| sndr | ≥ 74 dB | 77.68 | 77.56 | 77.08 | 77.44 |  |
+| sndr_stretch | ≥ 80 dB | 77.68 | 77.56 | 77.08 | 77.44 |  |
+| dc_agree | ≤ 0.5 % | 0.0305 | 0 | 0 | 0.0305 |  |
+| dc_agree_mismatch | ≤ 0.5 % |  |  |  |  | 0.0153 |
+| main_sine | ≥ 40 dB | 48.6 |  |  |  |  |
+| main_dc | ≤ 1.0 % | 0.0177 | 0.0128 | 0.0128 | 0.0177 |  |
+| wake_up | ≤ 10 us | 5.546 | 5.97 | 6.537 | 5.546 |  |
+| wake_up_mismatch | ≤ 10 us |  |  |  |  | 7.981 |
 | i_active | ≤ 80 uA | 53.01 |  |  |  |  |
-| i_pd | ≤ 2 uA | 0.05966 | 0.04278 | 0.07529 | 1.44 |  |
+| i_pd | ≤ 2 uA | 0.05966 | 0.04277 | 0.07528 | 1.44 |  |
 | ota1_gain | ≥ 55 dB | 69.33 | 68.63 | 57.09 | 65.7 |  |
-| ota1_pm | ≥ 60 deg | 87.62 | 88.99 | 88.93 | 86.68 |  |
-| int1_settle | ≤ 0.8 us | 0.2916 | 0.3785 | 0.3298 | 0.2306 |  |
+| ota1_pm | ≥ 60 deg | 86.63 | 88.16 | 87.87 | 85.6 |  |
+| int1_settle | ≤ 0.8 us | 0.2836 | 0.3667 | 0.3192 | 0.2239 |  |
 | moscap_cv | ≤ 10 % | 1.953 | 2.656 | 3.198 | 1.572 |  |
 | moscap_overdrive | ≥ 0.1 V | 0.4393 | 0.2672 | 0.3887 | 0.6215 |  |
-| ota1_cm_pm | ≥ 45 deg | 85.11 | 83.68 | 86.7 | 85.15 |  |
-| ota2_pm | ≥ 60 deg | 89.13 | 89.58 | 89.82 | 88.43 |  |
-| ota2_cm_pm | ≥ 45 deg | 84.77 | 84.62 | 86.57 | 84.39 |  |
+| ota1_cm_pm | ≥ 45 deg | 82.8 | 81.73 | 84.22 | 83.04 |  |
+| ota2_pm | ≥ 60 deg | 87.54 | 88.05 | 88 | 86.92 |  |
+| ota2_cm_pm | ≥ 45 deg | 81.16 | 80.77 | 82.67 | 81.48 |  |
 | bias_start | ≤ 10 us | 0.08355 | 0.09958 | 0.1169 | 0.1207 |  |
+| seq_failures | ≤ 0  | 0 |  |  |  |  |
+| seq_reset_x | ≤ 0  | 0 |  |  |  |  |
+| seq_setup | ≥ 0 ns | 1560 |  |  |  |  |
+| seq_hold | ≥ 0 ns | 0.141 |  |  |  |  |
+| seq_route | ≤ 0  | 0 |  |  |  |  |
 | review_o1_tg | ≤ 50 kohm |  | 29.14 | 13.1 |  |  |
 | review_o1_boot | ≤ 50 kohm |  | 0.2661 | 0.3891 |  |  |
 | review_o1_nlvt | ≤ 50 kohm |  | 1.707 | 2.467 |  |  |
@@ -80,8 +89,8 @@ of 5 uA.
 | review_o1_cmfb_n | ≤ 50 kohm |  | 19.68 | 17.43 |  |  |
 | review_o1_cmfb_p | ≤ 50 kohm |  | 13.52 | 13.77 |  |  |
 | review_o2_decide | ≥ 1  | 1 | 1 | 1 | 1 |  |
-| review_o2_time | ≤ 20 ns | 0.862 | 2.05 | 1.241 | 0.59 |  |
-| review_o2_margin | ≥ 0 ns | 102.9 | 158.7 | 131.2 | 77.91 |  |
+| review_o2_time | ≤ 20 ns | 0.861 | 2.03 | 1.24 | 0.59 |  |
+| review_o2_margin | ≥ 0 ns | 102.9 | 158.7 | 131.2 | 77.92 |  |
 | review_o3_ota1 | ≥ 0 V | 0.06173 | 0.04927 | 0.02332 | 0.07256 |  |
 | review_o3_ota2 | ≥ 0 V | 0.06139 | 0.04894 | 0.03286 | 0.07224 |  |
 | review_l5_overdrive | ≥ 0.1 V | 0.3893 | 0.2172 | 0.3387 | 0.5715 |  |
@@ -90,10 +99,10 @@ of 5 uA.
 | review_bias_ib1 | ≥ 2 uA | 3.191 | 2.223 | 3.028 | 4.465 |  |
 | offset_ota1 | ≤ 5 mV |  |  |  |  | 1.932 |
 | offset_comp | ≤ 30 mV |  |  |  |  | 13.45 |
-| swing_x1 | ≤ 0.1 V | 0.0712 | 0.0785 | 0.0801 | 0.0552 |  |
-| swing_x2 | ≤ 0.1 V | 0.0412 | 0.0454 | 0.0553 | 0.0257 |  |
-| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0699 |
-| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.0328 |
+| swing_x1 | ≤ 0.1 V | 0.0614 | 0.0739 | 0.0702 | 0.0473 |  |
+| swing_x2 | ≤ 0.1 V | 0.0182 | 0.0241 | 0.0248 | 0.0119 |  |
+| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0643 |
+| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.0149 |
 | review_decisions | ≤ 0  | 0 | 0 | 0 | 0 |  |
 | review_decisions_held | ≤ 0  | 0 | 0 | 0 | 0 |  |
 | review_decisions_mismatch | ≤ 0  |  |  |  |  | 0 |
@@ -104,20 +113,32 @@ of 5 uA.
 | review_ready_mismatch | ≤ 10 us |  |  |  |  | 9.747 |
 | review_bootsw_stress | ≤ 1.98 V |  |  |  | 2.002 |  |
 | crossing_ota1_gain | ≥ 55 dB |  |  |  | 48.84 |  |
+| review_l1_dc_x1 | ≤ 0.1 V | 0.0678 | 0.0904 | 0.0883 | 0.0542 |  |
+| review_l1_dc_x2 | ≤ 0.1 V | 0.0519 | 0.0849 | 0.0737 | 0.0198 |  |
+| review_l1_sine_x1 | ≤ 0.1 V | 0.0668 | 0.0977 | 0.0897 | 0.0513 |  |
+| review_l1_sine_x2 | ≤ 0.1 V | 0.0248 | 0.0439 | 0.0396 | 0.0145 |  |
+| review_l1_overload | ≤ 50  | 0 | 0 | 0 | 0 |  |
+| review_b3_snr | ≥ 74 dB | 77.86 | 78.1 | 77.54 | 77.61 |  |
+| review_b3_sdr | ≥ 74 dB | 91.49 | 86.86 | 87.05 | 91.62 |  |
 
-main_dc gives 0.0128% at tt, ss_cold and ss_hot and 0.0024% at ff_hot: the noiseless loop, with decisions
-that follow the summer's sign, produces nearly the same bit pattern for a 0.3 V input at every corner. The
-mismatch samples move it (0.43 to 1.16% in that run, where no row applies; dc_agree_mismatch will carry each
-sample's offsets into the model). The active current is 53.0 uA at tt (75.0 uA at ff_hot, where no row
-applies). The wake-up with mismatch is 7.97 us in the worst of five samples; it was 9.98 us before the VCMO
-buffer's pair and mirror were made four times larger (doc/failures.md). The review_decisions rows count, from
-READY on, comparator decisions against more than 30 mV of summer input and held decisions that change before
-the strobe falls; none did in any run.
+The two rows that miss are review_bootsw_stress (after three recorded attempts) and crossing_ota1_gain, a
+crossing of the supply and temperature ranges; sndr_stretch is a stretch row and gates nothing.
+
+main_dc gives 0.0177% at tt and ff_hot and 0.0128% at the slow corners: the noiseless loop produces nearly the
+same bit pattern for a 0.3 V input at every corner. The mismatch samples move it to 0.40 to 1.15%, where no
+row applies yet. Their error is OTA 1's offset in the loop: tran_dc reads it from the virtual grounds at the
+end of phase 2 (2.05 to 5.62 mV), and the model converts with it to within 0.016% of the transistors. The
+block bench offset_ota1 draws the mismatch of other devices and gives 0.07 to 1.93 mV, so its row does not
+hold the loop's offset; that finding stands in signoff/pending. The active current is 53.0 uA at tt (75.0 uA
+at ff_hot, where no row applies). The review_decisions rows count, from READY on, comparator decisions
+against more than 30 mV of summer input and held decisions that change before the strobe falls; none did in
+any run.
 
 ![tran_sine at tt](doc/tran_sine_tt.png)
 
 The sine record at tt: 361 bits after READY and 16 skipped clocks, sinc3 decimation by 16 to a 16 kHz band,
-42.5 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms).
+48.6 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms). It was 42.5 dB before Cs1 and Cs2
+were rescaled.
 
 ![wake at tt](doc/wake_tt.png)
 
@@ -185,42 +206,62 @@ one, and below 0.85 V the MOSCAP overdrive at ss_cold starts to shrink towards i
 PD high holds gd_seq in reset, turns off the bias and both OTAs and stops every phase, so the CMFB
 capacitors keep their charge. When PD falls the preset acts at once: the virtual grounds are tied to VCMI,
 both outputs of each OTA to VCMO, which two small buffers enabled only in reset copy from the unloaded ladder
-taps, and each CMFB control to its nominal level. gd_seq releases on BIASOK, raises CLKEN two clocks later, holds RST two more
-clocks and raises READY on the clock after RST falls.
+taps, and each CMFB control to its nominal level. gd_seq releases on BIASOK, raises CLKEN two clocks later,
+holds RST two more clocks and raises READY on the clock after RST falls. Those counts come from tran_dc's
+long records, in which the output common modes settle within 20 mV only after RST falls in the worst
+mismatch sample (doc/datasheet.md, Power-down and wake-up).
+
+## The model
+
+The model (model/) runs the loop clock by clock on each side of both integrators, with each MOSCAP's charge
+curve fitted at the corner, the finite-gain factors of each OTA, the kit's MIM capacitors, the comparator's
+thresholds after a high and a low decision, and kT/C, OTA 1 thermal and flicker and comparator noise
+estimated from .noise. benches/model_sndr.py simulates those blocks at the corner it is given (model_cv,
+model_noise and model_comp, the MIM capacitors of cells/gardelta.spice, and the ota1_loop and ota2_loop
+decks), with gd_int1 as its extraction, and prints SNDR, SNR, SDR, HD2 and HD3 of a -3 dBFS tone after sinc3
+decimation, the in-band noise of each source and the integrator swings over DC inputs to full scale, the sine
+and an overload. tran_dc runs the same block benches and the model for its own DC input and prints
+dc_agree_pct_fs. doc/datasheet.md explains the model's equations and estimates.
+
+## The sequencer
+
+benches/seq_bench.sv is a self-checking testbench around a reference model of gd_seq, run in Icarus by
+benches/seq_bench.py on the RTL and on the synthesised cell netlist; it also counts any unknown output after
+reset. benches/seq_flow.py takes gd_seq through the stock OpenROAD flow for sky130_fd_sc_hd (flow/gd_seq)
+with CORNERS = slow fast and a 5% derate, and times the routed design at each corner. Both run in CI as
+command benches of signoff/gardelta.toml.
 
 ## Running it
 
-The main job is the sign-off of the whole configuration, which builds the sequencer netlist first:
+The main job is the sign-off of every configuration in signoff/, which installs the Python packages of
+requirements.txt through pip and builds the sequencer netlist and the drawn core first:
 
     make signoff
 
-The tests (pytest for the measurement code and the netlist writer, and the sequencer's reset test in Icarus
-on the RTL and on the synthesised netlist):
+The tests (pytest for the model, the measurement code and the netlist writer, and the sequencer's reset test
+in Icarus on the RTL and on the synthesised netlist), which install the same packages:
 
     make test
 
-One bench at one corner while designing, for example `make sim BENCH=int1_step CORNER=ss_cold`.
+One bench at one corner while designing, for example `make sim BENCH=int1_step CORNER=ss_cold`. The
+datasheet's plots come from the records of the last sign-off run with `make plots`, which installs
+matplotlib from requirements-plots.txt.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
-Yosys (with read_slang), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+Yosys (with read_slang), Icarus Verilog, KLayout, Magic, netgen, the OpenROAD flow under `$FLOW_HOME` and the
+SKY130 PDK under `$PDK_ROOT`, and Python 3 with pip. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which is the one list of what is not met or not built yet.
 
 ## CPU budget
 
-CI meets its budget only while the machine runs at its usual speed. Three clean clones of the same circuits
-and benches (commits 05e4450, 4effb71 and a656545, which differ in documents and tests) ran `.ci/run` in 21.5,
-27.1 and 24.3 minutes on eight cores with 9,570, 12,270 and 10,696 s of user time (2.66, 3.41 and 2.97
-core-hours), against 30 minutes and 2.8 core-hours, and printed identical figures. A fixed 40-clock tran_dc
-deck, with the same 137,160 solver iterations each time, took 159 s alone an hour before the first (164 s
-beside five other runs), and 218 s and 179 s alone after the second and the third, so the machine's speed,
-not the benches, moved the time. The first run is under the budget with 5% to spare. The
-line ci_time in signoff/pending keeps the three runs. CI has not been run on two cores; 9,570 to 12,270 s of
-user time would take about 80 to 102 minutes there. Eight copies of one 40-clock tran_dc took 1.21 times the
-CPU time of one run alone, so two cores should need less user time than eight do.
+A clean clone of commit 0565767 ran `.ci/run` in 18.3 minutes on eight cores with 8,083 s of user time
+(2.25 core-hours), against 30 minutes and 2.8 core-hours. «TWO» The three clean clones before the model
+(commits 05e4450, 4effb71 and a656545) took 21.5 to 27.1 minutes and 2.66 to 3.41 core-hours as the machine's
+speed moved: a fixed 40-clock tran_dc deck took 159 s alone before the first and 218 s and 179 s after the
+others. The line ci_time in signoff/pending keeps these figures.
 
-In the first run a whole-circuit transient cost about 3.5 s of one core a clock while eight runs shared the
-eight cores. The
+A whole-circuit transient costs about 3 s of one core a clock while eight runs share the eight cores. The
 decks integrate with Gear at reltol = 1e-3 and a 5 ns maximum step, with 1 ns points for 50 ns after each CLK
 rising edge and 31 ns after each falling edge (benches/gardelta_bench.inc). Against the trapezoidal
 reltol = 1e-4 decks that came before, a 40-clock tran_dc at tt took 28% fewer solver iterations with every bit
@@ -229,30 +270,30 @@ the same. Longer steps or looser tolerances changed held comparator decisions in
 BSIM4 devices, 149 of them in the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a
 clock.
 
-Seconds of each bench in the first of those runs, each run's wall time while eight runs shared the eight
-cores (which is close to its CPU time, since each ngspice run has one thread):
+Seconds of each bench in the eight-core run, each run's wall time while eight runs shared the eight cores
+(close to its CPU time, since each ngspice run has one thread):
 
 | bench | clocks a run | runs | seconds, all runs | seconds, longest run |
 |---|---|---|---|---|
-| tran_dc | 268 | 4 corners and 3 mismatch samples | 6,384 | 952 |
-| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,270 | 1,270 |
-| wake | 4 cases of about 10 | 4 corners and 5 mismatch samples | 1,113 | 131 |
-| pd | 26 | 4 corners | 267 | 70 |
-| comp_decide | 9 | 4 corners | 195 | 49 |
-| offset_comp | | 5 mismatch samples | 150 | 31 |
-| int1_step | | 4 corners | 75 | 19 |
-| bias_start | | 4 corners, 3 cases | 44 | 5 |
-| bootsw_stress | 3 | ff_hot | 39 | 39 |
-| the other block benches | | | 29 | 3 |
-| total | | | 9,567 | |
+| tran_dc | 268, and its model | 4 corners and 3 mismatch samples | 5,327 | 790 |
+| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,019 | 1,019 |
+| wake | 4 cases of about 10 | 4 corners and 5 mismatch samples | 949 | 117 |
+| pd | 26 | 4 corners | 217 | 56 |
+| comp_decide | 9 | 4 corners | 170 | 46 |
+| offset_comp | | 5 mismatch samples | 123 | 26 |
+| model_sndr | block benches and 153,000 model clocks | 4 corners | 78 | 23 |
+| int1_step | | 4 corners | 73 | 19 |
+| seq_flow | | once | 49 | 49 |
+| bias_start | | 4 corners, 3 cases | 35 | 4 |
+| bootsw_stress | 3 | ff_hot | 27 | 27 |
+| the other block benches and seq_bench | | | 26 | 3 |
+| total | | | 8,093 | |
 
-The rest of the user time is the build, `make test`, the layout checks and the planted faults. signoff starts
-the sine record first, so it sets the wall time. Against the run before these changes (15,681 s): the
-whole-circuit clock is cheaper (above); wake takes its final values two clocks after READY instead of eight;
-bias_start's 1 ms supply ramp steps at up to a 5000th of the ramp instead of 20 ns (same start times within
-0.3 ns, 52 s to 5 s a run); offset_comp steps at up to 0.2 ns instead of 0.1 ns (the same worst offset, each
-sample within one 0.5 mV input step). tran_dc's 268 clocks are the 256-clock sinc2 window after READY, and its
-three mismatch samples belong to the locked row dc_agree_mismatch.
+The rest of the user time is the build, `make test`, the layout checks and the planted faults (34 s for the
+three of gardelta, whose model fault reruns model_sndr at the four corners). signoff starts the sine record
+first, so it sets the wall time. The model adds about 8 s of block benches to each tran_dc run. tran_dc's
+268 clocks are the 256-clock sinc2 window after READY, and its three mismatch samples belong to the locked
+row dc_agree_mismatch.
 
 ## Files
 
@@ -261,8 +302,10 @@ three mismatch samples belong to the locked row dc_agree_mismatch.
 | cells/ | one hand-written SPICE subcircuit a block; gardelta.spice is the top level |
 | rtl/ | gd_seq.sv, the wake-up sequencer |
 | scripts/ | seq_spice.py, which writes the sequencer's transistor netlist from the Yosys netlist |
-| benches/ | ngspice decks, and the Python command benches that run and measure the whole circuit |
+| benches/ | ngspice decks, the Python command benches that run and measure the whole circuit and the model, and the sequencer's testbench and flow script |
+| model/ | the behavioural model: loop, C(V) fit, spectrum figures and parameter file |
+| flow/ | gd_seq's configuration and constraints for the OpenROAD flow |
 | measure/ | bit sampling, sinc2 and sinc3 filters, sine fit and settling time |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design_review.rst (the review table) and failures.md (design failures met, with causes and fixes) |
+| doc/ | datasheet.md, design_review.rst (the review table), failures.md (design failures met, with causes and fixes) and crossings.md |
 | tests/ | pytest tests, their cases, and the sequencer testbench |

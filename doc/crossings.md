@@ -3,8 +3,8 @@
 The four locked corners do not cover every combination that the specification's ranges allow. These runs
 take each block's shortest bench to the other crossings, and the whole circuit to the input common-mode
 and full-scale cases of the design review and to a supply ramp with PD low. They run outside CI with
-`make crossings JOBS=7` (2026-12-24, on the tree of commit 05e4450: Gear whole-circuit decks, Cs1 and Ca0 at
-0.85 of their first values), on the schematic of every block but gd_int1, which is its extraction. The
+`make crossings JOBS=6` (2026-12-24, on the tree of commit 0565767: Cs1 at 0.74 pF and Cs2 at 0.25 pF with
+their summer weights, tran_dc with the model's agreement), on the schematic of every block but gd_int1, which is its extraction. The
 tables below were made by scripts/crossings_table.py from the logs of that run (build/crossings/blocks.log,
 tran_dc.log and supply_ramp.log), with no mismatch samples.
 
@@ -21,16 +21,14 @@ tran_dc.log and supply_ramp.log), with no mismatch samples.
 ## What failed
 
 - OTA 1's DC gain is 49.5 dB at ff_hot_lowv against the 55 dB limit: the P-side output cascode leaves
-  saturation at VCMO + 0.15 V there (ota1_sat). The case is kept as row crossing_ota1_gain and listed unmet.
+  saturation at VCMO + 0.15 V there (ota1_sat gives 0.0099 V of margin there). The case is kept as row
+  crossing_ota1_gain and listed unmet.
 - bootsw_stress gives 2.053 V at ff_hot_rchigh and 2.011 V at ff_cold, both at a 1.98 V supply, against
   2.002 V at ff_hot in CI. review_bootsw_stress is listed unmet in signoff/pending with these figures.
-- At +-0.5 V of input at ss_cold, x2 swings 0.157 V about its common mode, past the MOSCAP window of 0.1 V;
-  x1 stays inside it (0.0895 V) in every tran_dc crossing, also with a 0.85 V input common mode (0.0809 V;
-  0.109 V before Cs1 went to 0.85 pF). main_dc holds (at most 0.067% of full scale). The x2 case is listed in
-  signoff/pending as crossing_swing until the loop's capacitors are rescaled with the model.
-- dc_agree printed no value: the model is not built (signoff/pending).
-- Every other row held at every crossing, review_o2_decide and the decision counts of tran_dc among them (no
-  decision against the summer input and no held decision changed in the four 268-clock runs).
+- Every other row held at every crossing. At +-0.5 V of input at ss_cold x1 swings at most 0.0786 V and x2
+  0.0697 V about their common modes, inside the MOSCAP window of 0.1 V (x2 was 0.157 V with Cs2 at 0.5 pF),
+  main_dc is at most 0.067% of full scale and the model agrees with the transistors within 0.076% (dc_agree).
+  No decision went against the summer input and no held decision changed in the four 268-clock runs.
 - The supply ramp (10 us, PD low, CLK from 12 us) raised READY 9.81 us after the ramp at tt, ss_cold and
   ff_hot with READY under 0.05 V before BIASOK, and left both output common modes 10 to 14 mV from VCMO at
   the end of the 18-clock run. VREFP and the input are applied before the supply in this bench, a harsher
@@ -42,26 +40,26 @@ tran_dc.log and supply_ramp.log), with no mismatch samples.
 
 | corner | dc_gain_db | pm_deg | cm_pm_deg |
 |---|---|---|---|
-| ss_cold_rcnom | 68.401 | 88.78 | 83.26 |
-| ff_hot_lowv | 49.489 | 87.95 | 86.99 |
-| ss_cold_rclow | 68.01 | 88.55 | 82.87 |
-| ff_hot_rchigh | 66.047 | 87.37 | 85.47 |
-| ff_cold | 72.616 | 86.99 | 84.15 |
-| ss_cold_rcnom vdd=1.62 | 68.401 | 88.78 | 83.26 |
-| ff_hot_lowv vdd=1.62 | 49.489 | 87.95 | 86.99 |
-| ss_cold_rclow vdd=1.62 | 68.01 | 88.55 | 82.87 |
-| ff_hot_rchigh vdd=1.62 | 49.681 | 88.16 | 87.03 |
-| ff_cold vdd=1.62 | 68.58 | 87.45 | 84.1 |
+| ss_cold_rcnom | 68.401 | 87.86 | 81.33 |
+| ff_hot_lowv | 49.489 | 87 | 84.63 |
+| ss_cold_rclow | 68.01 | 87.57 | 80.98 |
+| ff_hot_rchigh | 66.047 | 86.4 | 83.27 |
+| ff_cold | 72.616 | 86.1 | 82.13 |
+| ss_cold_rcnom vdd=1.62 | 68.401 | 87.86 | 81.33 |
+| ff_hot_lowv vdd=1.62 | 49.489 | 87 | 84.63 |
+| ss_cold_rclow vdd=1.62 | 68.01 | 87.57 | 80.98 |
+| ff_hot_rchigh vdd=1.62 | 49.681 | 87.26 | 84.6 |
+| ff_cold vdd=1.62 | 68.58 | 86.57 | 82.23 |
 
 ### int1_step
 
 | corner | cs1_pf | cint1_pf | c1 | vstart | vbefore | vfinal | vcm_end | vmax_p | tlast | v_start | t_settle_us | static_err_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_rcnom | 0.85037 | 6.3299 | 0.13434 | 0.00051426 | -0.14886 | 0.14936 | 1.2322 | 1.3095 | 9.1679e-06 | 0.00051426 | 0.32191 | -0.5934 |
-| ff_hot_lowv | 0.85037 | 6.2597 | 0.13585 | 0.00049592 | -0.14899 | 0.14908 | 1.2372 | 1.3144 | 9.1387e-06 | 0.00049592 | 0.29279 | -0.6449 |
-| ss_cold_rclow | 0.74987 | 6.3299 | 0.11847 | 0.00046507 | -0.14875 | 0.14937 | 1.233 | 1.3128 | 9.1125e-06 | 0.00046507 | 0.26661 | -0.62497 |
-| ff_hot_rchigh | 0.95692 | 6.384 | 0.14989 | 0.00059341 | -0.14886 | 0.14933 | 1.5105 | 1.5863 | 9.1638e-06 | 0.00059341 | 0.31781 | -0.60567 |
-| ff_cold | 0.85037 | 6.4665 | 0.1315 | 0.00051899 | -0.14877 | 0.14937 | 1.5082 | 1.5843 | 9.1454e-06 | 0.00051899 | 0.29942 | -0.62017 |
+| ss_cold_rcnom | 0.74035 | 6.3299 | 0.11696 | 0.00051435 | -0.14886 | 0.14937 | 1.2322 | 1.3108 | 9.1584e-06 | 0.00051435 | 0.31241 | -0.5911 |
+| ff_hot_lowv | 0.74035 | 6.2597 | 0.11827 | 0.0004961 | -0.14901 | 0.14876 | 1.2372 | 1.3146 | 9.1273e-06 | 0.0004961 | 0.28136 | -0.74527 |
+| ss_cold_rclow | 0.65243 | 6.3299 | 0.10307 | 0.00046519 | -0.14876 | 0.14938 | 1.233 | 1.3151 | 9.1045e-06 | 0.00046519 | 0.25858 | -0.6213 |
+| ff_hot_rchigh | 0.83367 | 6.384 | 0.13059 | 0.00059416 | -0.14886 | 0.14931 | 1.5104 | 1.5867 | 9.1528e-06 | 0.00059417 | 0.30683 | -0.60993 |
+| ff_cold | 0.74035 | 6.4665 | 0.11449 | 0.00051981 | -0.14877 | 0.14938 | 1.5081 | 1.5851 | 9.1369e-06 | 0.00051981 | 0.291 | -0.61723 |
 
 ### moscap_cv
 
@@ -77,11 +75,11 @@ tran_dc.log and supply_ramp.log), with no mismatch samples.
 
 | corner | sat_margin_min_v | ota_op_ua | dc_gain_db | pm_deg | cm_pm_deg |
 |---|---|---|---|---|---|
-| ss_cold_rcnom | 0.047435 | 11.448 | 69.307 | 89.46 | 84.5 |
-| ff_hot_lowv | 0.016897 | 14.962 | 48.538 | 89.34 | 86.11 |
-| ss_cold_rclow | 0.045556 | 13.765 | 69.083 | 89.33 | 84.48 |
-| ff_hot_rchigh | 0.076621 | 14.275 | 64.792 | 88.86 | 85.04 |
-| ff_cold | 0.062346 | 12.87 | 72.716 | 88.77 | 83.69 |
+| ss_cold_rcnom | 0.047435 | 11.448 | 69.307 | 87.74 | 80.58 |
+| ff_hot_lowv | 0.016897 | 14.962 | 48.538 | 87.9 | 82.66 |
+| ss_cold_rclow | 0.045556 | 13.765 | 69.082 | 87.39 | 80.51 |
+| ff_hot_rchigh | 0.076621 | 14.275 | 64.792 | 87.63 | 81.72 |
+| ff_cold | 0.062346 | 12.87 | 72.716 | 87.45 | 80.36 |
 
 ### bias_start
 
@@ -117,11 +115,11 @@ tran_dc.log and supply_ramp.log), with no mismatch samples.
 
 | corner | ts0 | tp1f0 | tp2r0 | tp2d0 | dend0 | ts1 | tp1f1 | tp2r1 | tp2d1 | dend1 | td1 | tp2f1 | tp1r1 | ts2 | tp1f2 | tp2r2 | tp2d2 | dend2 | tp2f2 | tp1r2 | ts3 | tp1f3 | tp2r3 | tp2d3 | dend3 | td3 | tp2f3 | tp1r3 | ts4 | tp1f4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_rcnom | 1.1798e-06 | 1.1798e-06 | 1.2053e-06 | 1.3109e-06 | 1.3738e-08 | 3.1329e-06 | 3.1329e-06 | 3.1585e-06 | 3.264e-06 | 1.62 | 3.1349e-06 | 2.1561e-06 | 2.182e-06 | 5.086e-06 | 5.0861e-06 | 5.1116e-06 | 5.2171e-06 | 1.62 | 4.1092e-06 | 4.1352e-06 | 7.0392e-06 | 7.0392e-06 | 7.0647e-06 | 7.1703e-06 | 2.4634e-09 | 7.0409e-06 | 6.0623e-06 | 6.0883e-06 | 8.9923e-06 | 8.9923e-06 and 52 more |
+| ss_cold_rcnom | 1.1798e-06 | 1.1798e-06 | 1.2053e-06 | 1.3109e-06 | 1.2765e-08 | 3.1329e-06 | 3.1329e-06 | 3.1585e-06 | 3.264e-06 | 1.62 | 3.1349e-06 | 2.1561e-06 | 2.182e-06 | 5.086e-06 | 5.0861e-06 | 5.1116e-06 | 5.2171e-06 | 1.62 | 4.1092e-06 | 4.1352e-06 | 7.0392e-06 | 7.0392e-06 | 7.0647e-06 | 7.1703e-06 | 2.4616e-09 | 7.0409e-06 | 6.0623e-06 | 6.0883e-06 | 8.9923e-06 | 8.9923e-06 and 52 more |
 | ff_hot_lowv | 1.1791e-06 | 1.1791e-06 | 1.2016e-06 | 1.2873e-06 | 3.1383e-06 | 3.1322e-06 | 3.1323e-06 | 3.1548e-06 | 3.2404e-06 | 1.62 | 3.1331e-06 | 2.1554e-06 | 2.1782e-06 | 5.0854e-06 | 5.0854e-06 | 5.1079e-06 | 5.1935e-06 | 1.62 | 4.1085e-06 | 4.1314e-06 | 7.0385e-06 | 7.0385e-06 | 7.061e-06 | 7.1467e-06 | 3.1383e-06 | 7.0392e-06 | 6.0616e-06 | 6.0845e-06 | 8.9916e-06 | 8.9916e-06 and 52 more |
-| ss_cold_rclow | 1.1798e-06 | 1.1798e-06 | 1.2004e-06 | 1.2819e-06 | 2.4614e-09 | 3.1329e-06 | 3.1329e-06 | 3.1535e-06 | 3.235e-06 | 1.62 | 3.1349e-06 | 2.1561e-06 | 2.177e-06 | 5.086e-06 | 5.0861e-06 | 5.1066e-06 | 5.1881e-06 | 1.62 | 4.1092e-06 | 4.1301e-06 | 7.0392e-06 | 7.0392e-06 | 7.0598e-06 | 7.1412e-06 | 2.4622e-09 | 7.0409e-06 | 6.0623e-06 | 6.0832e-06 | 8.9923e-06 | 8.9923e-06 and 52 more |
+| ss_cold_rclow | 1.1798e-06 | 1.1798e-06 | 1.2004e-06 | 1.2819e-06 | 2.4623e-09 | 3.1329e-06 | 3.1329e-06 | 3.1535e-06 | 3.235e-06 | 1.62 | 3.1349e-06 | 2.1561e-06 | 2.177e-06 | 5.086e-06 | 5.0861e-06 | 5.1066e-06 | 5.1881e-06 | 1.62 | 4.1092e-06 | 4.1301e-06 | 7.0392e-06 | 7.0392e-06 | 7.0598e-06 | 7.1412e-06 | 2.4623e-09 | 7.0409e-06 | 6.0623e-06 | 6.0832e-06 | 8.9923e-06 | 8.9923e-06 and 52 more |
 | ff_hot_rchigh | 1.1787e-06 | 1.1787e-06 | 1.2028e-06 | 1.3093e-06 | 2.987e-06 | 3.1318e-06 | 3.1318e-06 | 3.1559e-06 | 3.2624e-06 | 1.98 | 3.1324e-06 | 2.155e-06 | 2.1794e-06 | 5.0849e-06 | 5.085e-06 | 5.109e-06 | 5.2156e-06 | 1.98 | 4.1081e-06 | 4.1326e-06 | 7.0381e-06 | 7.0381e-06 | 7.0622e-06 | 7.1687e-06 | 2.987e-06 | 7.0385e-06 | 6.0612e-06 | 6.0857e-06 | 8.9912e-06 | 8.9912e-06 and 52 more |
-| ff_cold | 1.1788e-06 | 1.1788e-06 | 1.1962e-06 | 1.2817e-06 | 3.9129e-08 | 3.1319e-06 | 3.1319e-06 | 3.1493e-06 | 3.2349e-06 | 1.98 | 3.1325e-06 | 2.1549e-06 | 2.1726e-06 | 5.085e-06 | 5.085e-06 | 5.1024e-06 | 5.188e-06 | 1.98 | 4.108e-06 | 4.1257e-06 | 7.0381e-06 | 7.0382e-06 | 7.0556e-06 | 7.1411e-06 | 5.3073e-09 | 7.0386e-06 | 6.0612e-06 | 6.0788e-06 | 8.9913e-06 | 8.9913e-06 and 52 more |
+| ff_cold | 1.1788e-06 | 1.1788e-06 | 1.1962e-06 | 1.2817e-06 | 3.9116e-08 | 3.1319e-06 | 3.1319e-06 | 3.1493e-06 | 3.2349e-06 | 1.98 | 3.1325e-06 | 2.1549e-06 | 2.1726e-06 | 5.085e-06 | 5.085e-06 | 5.1024e-06 | 5.188e-06 | 1.98 | 4.108e-06 | 4.1257e-06 | 7.0381e-06 | 7.0382e-06 | 7.0556e-06 | 7.1411e-06 | 5.308e-09 | 7.0386e-06 | 6.0612e-06 | 6.0788e-06 | 8.9913e-06 | 8.9913e-06 and 52 more |
 
 ### ota1_sat
 
@@ -137,11 +135,11 @@ tran_dc.log and supply_ramp.log), with no mismatch samples.
 
 | corner | bootsw_vmax_v | gate_plate_max_v |
 |---|---|---|
-| ss_cold_rcnom | 1.8674 | 1.514 |
-| ff_hot_lowv | 1.7295 | 1.5131 |
-| ss_cold_rclow | 1.8708 | 1.4901 |
-| ff_hot_rchigh | 2.0527 | 1.8695 |
-| ff_cold | 2.0107 | 1.832 |
+| ss_cold_rcnom | 1.8673 | 1.5109 |
+| ff_hot_lowv | 1.7294 | 1.5098 |
+| ss_cold_rclow | 1.8707 | 1.4865 |
+| ff_hot_rchigh | 2.0528 | 1.8671 |
+| ff_cold | 2.0106 | 1.8299 |
 
 ### offset_comp
 
@@ -155,17 +153,17 @@ tran_dc.log and supply_ramp.log), with no mismatch samples.
 
 ### tran_dc
 
-| corner | dc_estimate_v | dc_err_pct_fs | i_active_ua | x1p_swing_v | x1n_swing_v | x2p_swing_v | x2n_swing_v | x1_swing_v | x2_swing_v | decisions | decisions_wrong | decisions_flipped | noise_db | noise_ideal_db | noise_excess_db |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_cm085 | 0.29999 | 0.0024 | 37.596 | 0.0809 | 0.0803 | 0.0534 | 0.0533 | 0.0809 | 0.0534 | 261 | 0 | 0 | -52.77 | -53.67 | 0.9 |
-| ss_cold_cm095 | 0.30006 | 0.0128 | 37.615 | 0.0781 | 0.0776 | 0.0475 | 0.0475 | 0.0781 | 0.0475 | 261 | 0 | 0 | -52.54 | -53.67 | 1.13 |
-| ss_cold_vin_p05 | 0.49995 | 0.0092 | 37.598 | 0.0889 | 0.0895 | 0.1554 | 0.1554 | 0.0895 | 0.1554 | 261 | 0 | 0 | -48.77 | -53.91 | 5.14 |
-| ss_cold_vin_m05 | -0.50034 | 0.0671 | 37.597 | 0.0889 | 0.0883 | 0.1569 | 0.157 | 0.0889 | 0.157 | 261 | 0 | 0 | -46.35 | -53.91 | 7.55 |
+| corner | dc_estimate_v | dc_err_pct_fs | i_active_ua | x1p_swing_v | x1n_swing_v | x2p_swing_v | x2n_swing_v | x1_swing_v | x2_swing_v | decisions | decisions_wrong | decisions_flipped | noise_db | noise_ideal_db | noise_excess_db | ota1_offset_blocks_mv | ota1_offset_loop_mv | dc_model_v | dc_agree_pct_fs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_cm085 | 0.30006 | 0.0128 | 37.597 | 0.0681 | 0.0682 | 0.0204 | 0.0204 | 0.0682 | 0.0204 | 261 | 0 | 0 | -52.91 | -53.67 | 0.76 | -0 | -0.0001 | 0.30006 | 0 |
+| ss_cold_cm095 | 0.30006 | 0.0128 | 37.617 | 0.0751 | 0.0747 | 0.0255 | 0.0255 | 0.0751 | 0.0255 | 261 | 0 | 0 | -50.7 | -53.67 | 2.96 | -0 | -0.0001 | 0.30006 | 0 |
+| ss_cold_vin_p05 | 0.49995 | 0.0092 | 37.599 | 0.078 | 0.0786 | 0.0679 | 0.068 | 0.0786 | 0.068 | 261 | 0 | 0 | -46.22 | -53.91 | 7.68 | -0 | 0.0001 | 0.49995 | 0 |
+| ss_cold_vin_m05 | -0.50034 | 0.0671 | 37.597 | 0.0778 | 0.0774 | 0.0696 | 0.0697 | 0.0778 | 0.0697 | 261 | 0 | 0 | -44.7 | -53.91 | 9.21 | -0 | -0.0003 | -0.49995 | 0.0763 |
 
 ### supply_ramp
 
 | corner | t_biasok | t_rst_fall | t_ready | ready_before_max_v | ready_end | t_ready_ramp_us | ready_before_biasok_v | x1_cm_err_mv | x2_cm_err_mv |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5.0003e-06 | 1.7861e-05 | 1.9814e-05 | 0.036633 | 1.8 | 9.814 | 0.036633 | 12.735 | 11.719 |
-| ss_cold | 5.4871e-06 | 1.7861e-05 | 1.9815e-05 | 0.049386 | 1.62 | 9.8145 | 0.049386 | 13.76 | 12.831 |
-| ff_hot | 5.0001e-06 | 1.7861e-05 | 1.9814e-05 | 0.020684 | 1.98 | 9.8138 | 0.020684 | 14.034 | 9.882 |
+| tt | 5.0003e-06 | 1.7861e-05 | 1.9814e-05 | 0.036633 | 1.8 | 9.814 | 0.036633 | 12.307 | 11.692 |
+| ss_cold | 5.4871e-06 | 1.7861e-05 | 1.9815e-05 | 0.049386 | 1.62 | 9.8145 | 0.049386 | 13.78 | 12.78 |
+| ff_hot | 5.0001e-06 | 1.7861e-05 | 1.9814e-05 | 0.020684 | 1.98 | 9.8138 | 0.020684 | 14.033 | 9.8592 |

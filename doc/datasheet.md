@@ -8,16 +8,28 @@ input common mode down to the OTA input common mode (0.216 VDD), while the OTA o
 every MOSCAP sees about 0.54 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
 the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat within 3.2%.
 
-The figures below come from one sign-off run, «RUN», and say whether each is a model figure, a transistor
-figure with the first integrator extracted from its layout (gd_int1, drawn in klayout.db and checked in
-Magic and netgen), or a schematic figure. Transistor runs are noiseless transients, so noise enters only the
+The figures below come from the clean-clone sign-off run of commit 0565767 (.ci/run, 2026-12-24) and say
+whether each is a model figure, a transistor figure with the first integrator extracted from its layout
+(gd_int1, drawn in klayout.db and checked in Magic and netgen), or a schematic figure. Transistor runs are noiseless transients, so noise enters only the
 model, where it is estimated from .noise, because ngspice has no periodic noise analysis.
 
 ## Key figures
 
 | figure | value | corner | source |
 |---|---|---|---|
-«KEY»
+| SNDR, -3 dBFS at 523 Hz, 10 Hz to 2 kHz | 77.08 dB (77.08 to 77.68 over the corners) | ss_hot | model |
+| SNR, SDR | 77.54 dB, 86.86 dB | ss_hot, ss_cold | model |
+| model against transistors, 0.3 V DC, 256-clock sinc2 mean | 0.031% of full scale, 0.015% with mismatch | tt, ff_hot | model and transistors |
+| DC error at 0.3 V | 0.018% of full scale (0.40 to 1.15% in the three mismatch samples) | tt, ff_hot | transistors |
+| sine on transistors, -3 dBFS, 16 kHz band, noiseless | 48.6 dB | tt | transistors |
+| wake-up, PD falling to bias within 2% and common modes within 20 mV | 6.54 us, 7.98 us with mismatch | ss_hot | transistors |
+| PD falling to READY | 9.75 us | every corner | transistors |
+| active supply current | 53.0 uA (75.0 uA at ff_hot) | tt | transistors |
+| power-down supply current, CLK running | 1.44 uA | ff_hot | transistors |
+| OTA 1 DC gain, phase margin | 57.1 dB, 85.6 deg | ss_hot, ff_hot | extracted core |
+| integrator 1 settling to 0.1% of 0.3 V | 0.367 us | ss_cold | extracted core |
+| MOSCAP capacitance change over ±0.1 V | 3.20% | ss_hot | schematic |
+| drawn first integrator | 28,281 um2 | | layout |
 
 ## Pins
 
@@ -43,7 +55,8 @@ model, where it is estimated from .noise, because ngspice has no periodic noise 
 | loads | 20 fF on BS and on READY |
 
 Hold PD high until the supply is inside its range. The bias block's run detector has no supply threshold,
-and in a slow supply ramp with PD low BIASOK is already high near 1 V (doc/crossings.md).
+and in bias_start's 1 ms supply ramp to 1.62 V with PD low BIASOK rises 0.5 ms into the ramp, near half the
+supply, so READY could rise with the supply still low.
 
 A conversion of a DC input takes the mean of the bit stream times VREFP - VREFN: a sinc2 mean over 256 clocks
 gives the DC rows below, and sinc3 decimation gives the sine figures.
@@ -52,25 +65,99 @@ gives the DC rows below, and sinc3 decimation gives the sine figures.
 
 Every row of the specification (signoff/gardelta.limits.toml), then the rows of our own that hold the design
 review's covers, each with its worst value over the locked corners and, where a row has them, the mismatch
-samples at tt. The table was made by `scripts/results_table.py --worst` from spec/values.csv of «RUN». A
+samples at tt. The table was made by `scripts/results_table.py --worst` from spec/values.csv of that run. A
 value of "not measured" means that no bench of this tree prints the figure.
 
-«TABLE»
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| sndr | ≥ 74 dB | 77.08 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| sndr_stretch (stretch) | ≥ 80 dB | 77.08 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| dc_agree | ≤ 0.5 % | 0.0305 % | tt | model against transistors, gd_int1 extracted |
+| dc_agree_mismatch | ≤ 0.5 % | 0.0153 % | tt sample 3 | model against transistors, gd_int1 extracted |
+| main_sine | ≥ 40 dB | 48.6 dB | tt | transistors, gd_int1 extracted |
+| main_dc | ≤ 1.0 % | 0.0177 % | tt | transistors, gd_int1 extracted |
+| wake_up | ≤ 10 us | 6.537 us | ss_hot | transistors, gd_int1 extracted |
+| wake_up_mismatch | ≤ 10 us | 7.981 us | tt sample 3 | transistors, gd_int1 extracted |
+| i_active | ≤ 80 uA | 53.01 uA | tt | transistors, gd_int1 extracted |
+| i_pd | ≤ 2 uA | 1.44 uA | ff_hot | transistors, gd_int1 extracted |
+| ota1_gain | ≥ 55 dB | 57.09 dB | ss_hot | transistors, gd_int1 extracted |
+| ota1_pm | ≥ 60 deg | 85.6 deg | ff_hot | transistors, gd_int1 extracted |
+| int1_settle | ≤ 0.8 us | 0.3667 us | ss_cold | transistors, gd_int1 extracted |
+| moscap_cv | ≤ 10 % | 3.198 % | ss_hot | schematic |
+| moscap_overdrive | ≥ 0.1 V | 0.2672 V | ss_cold | schematic |
+| ota1_cm_pm | ≥ 45 deg | 81.73 deg | ss_cold | transistors, gd_int1 extracted |
+| ota2_pm | ≥ 60 deg | 86.92 deg | ff_hot | schematic |
+| ota2_cm_pm | ≥ 45 deg | 80.77 deg | ss_cold | schematic |
+| bias_start | ≤ 10 us | 0.1207 us | ff_hot tramp=0.001 | schematic |
+| seq_failures | ≤ 0  | 0 | tt | RTL and gate netlist in Icarus |
+| seq_reset_x | ≤ 0  | 0 | tt | RTL and gate netlist in Icarus |
+| seq_setup | ≥ 0 ns | 1560 ns | tt | routed layout, OpenROAD |
+| seq_hold | ≥ 0 ns | 0.141 ns | tt | routed layout, OpenROAD |
+| seq_route | ≤ 0  | 0 | tt | routed layout, OpenROAD |
+| review_o1_tg | ≤ 50 kohm | 29.14 kohm | ss_cold | schematic |
+| review_o1_boot | ≤ 50 kohm | 0.3891 kohm | ss_hot | schematic |
+| review_o1_nlvt | ≤ 50 kohm | 2.467 kohm | ss_hot | schematic |
+| review_o1_plvt | ≤ 50 kohm | 2.696 kohm | ss_hot | schematic |
+| review_o1_vrefn | ≤ 50 kohm | 1.413 kohm | ss_hot | schematic |
+| review_o1_vrefp | ≤ 50 kohm | 2.236 kohm | ss_hot | schematic |
+| review_o1_cmfb_n | ≤ 50 kohm | 19.68 kohm | ss_cold | schematic |
+| review_o1_cmfb_p | ≤ 50 kohm | 13.77 kohm | ss_hot | schematic |
+| review_o2_decide | ≥ 1  | 1 | ff_hot | schematic |
+| review_o2_time | ≤ 20 ns | 2.03 ns | ss_cold | schematic |
+| review_o2_margin | ≥ 0 ns | 77.92 ns | ff_hot | schematic |
+| review_o3_ota1 | ≥ 0 V | 0.02332 V | ss_hot | transistors, gd_int1 extracted |
+| review_o3_ota2 | ≥ 0 V | 0.03286 V | ss_hot | schematic |
+| review_l5_overdrive | ≥ 0.1 V | 0.2172 V | ss_cold | schematic |
+| review_l4_bs | ≤ 0.18 V | 0.0001598 V | ff_hot | transistors, gd_int1 extracted |
+| review_l4_ready | ≤ 0.18 V | 1.339e-05 V | ss_cold | transistors, gd_int1 extracted |
+| review_bias_ib1 | ≥ 2 uA | 2.223 uA | ss_cold | schematic |
+| offset_ota1 | ≤ 5 mV | 1.932 mV | tt sample 1 | transistors, gd_int1 extracted |
+| offset_comp | ≤ 30 mV | 13.45 mV | tt sample 4 | schematic |
+| swing_x1 | ≤ 0.1 V | 0.0739 V | ss_cold | transistors, gd_int1 extracted |
+| swing_x2 | ≤ 0.1 V | 0.0248 V | ss_hot | transistors, gd_int1 extracted |
+| swing_x1_mismatch | ≤ 0.1 V | 0.0643 V | tt sample 1 | transistors, gd_int1 extracted |
+| swing_x2_mismatch | ≤ 0.1 V | 0.0149 V | tt sample 1 | transistors, gd_int1 extracted |
+| review_decisions | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
+| review_decisions_held | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
+| review_decisions_mismatch | ≤ 0  | 0 | tt sample 3 | transistors, gd_int1 extracted |
+| review_decisions_held_mismatch | ≤ 0  | 0 | tt sample 3 | transistors, gd_int1 extracted |
+| review_decisions_sine | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
+| review_decisions_held_sine | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
+| review_ready | ≤ 10 us | 9.748 us | ss_cold | transistors, gd_int1 extracted |
+| review_ready_mismatch | ≤ 10 us | 9.747 us | tt sample 5 | transistors, gd_int1 extracted |
+| review_bootsw_stress | ≤ 1.98 V | 2.002 V | ff_hot | schematic |
+| crossing_ota1_gain | ≥ 55 dB | 48.84 dB | ff_hot vdd=1.62 | transistors, gd_int1 extracted |
+| review_l1_dc_x1 | ≤ 0.1 V | 0.0904 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_dc_x2 | ≤ 0.1 V | 0.0849 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_sine_x1 | ≤ 0.1 V | 0.0977 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_sine_x2 | ≤ 0.1 V | 0.0439 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_overload | ≤ 50  | 0 | tt | model, from block runs with gd_int1 extracted |
+| review_b3_snr | ≥ 74 dB | 77.54 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| review_b3_sdr | ≥ 74 dB | 86.86 dB | ss_cold | model, from block runs with gd_int1 extracted |
 
 Rows not met, each listed in signoff/pending with its reason:
 
-«UNMET»
+- review_bootsw_stress: 2.002 V across a gd_bootsw device at ff_hot against 1.98 V, after three recorded
+  attempts (doc/failures.md).
+- crossing_ota1_gain: OTA 1's gain is 48.8 dB at ff, 105 C and 1.62 V against 55 dB, where its P-side output
+  cascode leaves saturation.
+- sndr_stretch: 77.08 dB against the stretch goal of 80 dB. A stretch row gates nothing. OTA 1's flicker
+  noise (25 uV in band) is the largest term.
+
+signoff/pending also keeps three items that are not rows: the CI time on two cores, the READY goal of 6 us
+(see Power-down and wake-up) and OTA 1's offset in the loop with mismatch, which reaches 5.62 mV in one
+sample against the 5 mV of row offset_ota1.
 
 ## Main curves
 
 ![model spectrum](model_spectrum.png)
 
-The model's output for a -3 dBFS tone at 523 Hz at «WORST», the worst corner, after sinc3 decimation to
-8 kHz, from the parameters that model_sndr simulated at that corner in «RUN» (scripts/plots.py).
+The model's output for a -3 dBFS tone at 523 Hz at ss_hot, the worst corner, after sinc3 decimation to
+8 kHz, from the parameters that model_sndr simulated at that corner in that run (scripts/plots.py).
 
 ![SNDR against input level](model_sndr_level.png)
 
-SNDR against input level at «WORST», from the same model parameters. The peak comes a few dB below full
+SNDR against input level at ss_hot, from the same model parameters. The peak comes a few dB below full
 scale, where the third harmonic of the MOSCAP's C(V) and the one-bit loop's own distortion grow.
 
 ![MOSCAP C(V)](moscap_cv.png)
@@ -81,7 +168,7 @@ The model fits a cubic to each side at each corner.
 
 ![wake-up](wake_tt.png)
 
-Output common modes and bias current after PD falls, at tt on transistors (wake, «RUN»).
+Output common modes and bias current after PD falls, at tt on transistors (wake, that run).
 
 ![layout](gd_int1_layout.png)
 
@@ -109,9 +196,18 @@ Noise is drawn with fixed seeds:
 | Cs2 kT/C | 4 kT/Cs2 at int2's input |
 | comparator | the input stage's .noise density with the strobe held at 0.4 VDD, over one over twice the decision time at 1 mV, plus 2 kT/C of the summer |
 
-In-band noise of each source in «RUN»:
+In-band noise of each source in that run:
 
-«NOISE»
+| corner | c1 | c2 | OTA 1 gain | kT/C | OTA 1 thermal | OTA 1 flicker | comparator | SNDR | SNR | SDR | HD3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.115 | 0.178 | 69.4 dB | 13.2 uV | 15.0 uV | 25.1 uV | 0.59 mV | 77.68 dB | 77.86 dB | 91.49 dB | -91.8 dBc |
+| ss_cold | 0.130 | 0.203 | 68.7 dB | 11.0 uV | 12.3 uV | 25.0 uV | 1.87 mV | 77.56 dB | 78.10 dB | 86.86 dB | -86.9 dBc |
+| ss_hot | 0.132 | 0.206 | 57.1 dB | 14.0 uV | 15.7 uV | 25.1 uV | 0.93 mV | 77.08 dB | 77.54 dB | 87.05 dB | -87.1 dBc |
+| ff_hot | 0.101 | 0.155 | 65.7 dB | 15.8 uV | 17.7 uV | 25.0 uV | 0.56 mV | 77.44 dB | 77.61 dB | 91.62 dB | -91.9 dBc |
+
+The comparator column is its rms noise at its own input in each decision. It and the summer's kT/C are shaped by
+the loop's second-order noise transfer, and int2's kT/C by its first-order one, so they add nothing visible
+in band. The signal of -3 dBFS is 0.25 V rms.
 
 OTA 2's noise and offset and the switches' charge injection are not modelled. The sine test runs 65,536
 clocks after 2,048 clocks of settling, decimates by 64 through sinc3 and takes SNDR over 10 Hz to 2 kHz from a
@@ -132,7 +228,15 @@ both outputs of each OTA to VCMO through small buffers enabled only in reset, an
 nominal level. gd_seq releases on BIASOK, raises CLKEN two clocks later, holds RST two more clocks and raises
 READY on the clock after RST falls, 9.75 us after PD falling.
 
-«READY»
+READY's counts were chosen from tran_dc's 268-clock records, which run long after PD falls. There the output
+common modes come within 20 mV of their settled values (each phase end against its own) 4.9 to 5.8 us after
+PD falling at the four corners and 7.8 us in the worst of three mismatch samples, whose preset level lies
+23 mV from where the CMFB settles, so that its common mode comes inside 20 mV only after RST falls. The first
+clock of CLKEN also moves the common modes by up to 54 mV for one phase. READY on the fifth clock after the
+release is the first edge that follows the wake-up at every corner and sample with a clock to spare. The
+goal of 6 us is not met and stands in signoff/pending. It needs a smaller preset error before RST can be
+released earlier. With PD falling just before a CLK rising edge READY comes one clock sooner (7.83 us at
+tt, wake case before_clk).
 
 ## Sequencer
 
@@ -142,4 +246,7 @@ RTL and on the gate netlist, through PD and BIASOK in every order and timing, sh
 BIASOK dropping while running, and counts any unknown output after reset. seq_flow takes it through the
 kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5% derate.
 
-«SEQ»
+seq_bench checked 23,852 points on each of the RTL and the gate netlist with no failure and no unknown
+output. The routed design has a worst setup slack of 1,560.5 ns (slow corner, a 1,953 ns period with 20% of
+it for each port's delay) and a worst hold slack of 0.141 ns (fast corner), with no routing or antenna
+violation (seq_flow, 49 s of one core).

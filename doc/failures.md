@@ -181,7 +181,10 @@ c1 and c2 had been set from tran_dc's swings at one input, 0.3 V, which is 0.48 
 short limit cycle. The model's DC sweep from -0.5 to +0.5 V in 25 mV steps found x1 at 0.106 V and x2 at
 0.19 V at ss_cold and ss_hot, where the MIM capacitors are 12% high, against the MOSCAP window of 0.1 V
 (crossings had already shown x2 at 0.157 V on transistors at +-0.5 V). Cs1 went from 0.85 to 0.74 pF and Cs2
-from 0.5 to 0.25 pF, and Ca1 and Ca2 rose from 200 and 286 fF to 237 and 672 fF to keep a1 c1 = 2 a0 and
-a2 c1 c2 = a0. The model then gave at most 0.098 V for x1 (the sine at ss_cold) and 0.085 V for x2 (the DC
-sweep at ss_cold), and 77.1 dB of SNDR at ss_hot against 77.4 dB before (signoff sim model_sndr at the four
-corners, schematic blocks with gd_int1 extracted).
+from 0.5 to 0.25 pF, with Ca1 and Ca2 raised to keep a1 c1 = 2 a0 and a2 c1 c2 = a0. Once the comparator's
+thresholds were measured through the summer, x1 still reached 0.099 V in the sine record at ss_hot, so Cs1
+went on to 0.67 pF, with Ca1 at 263 fF and Ca2 at 740 fF. The model then gave at most 0.089 V for x1 and
+0.093 V for x2 (the DC sweep at ss_cold) and 77.2 dB of SNDR at ss_hot, against 77.4 dB before any change
+(signoff sim model_sndr at the four corners, schematic blocks with gd_int1 extracted). Without the
+comparator's noise estimate the same sweep gives 0.075 and 0.062 V: the passive summer divides its input by
+the sum of its capacitors, about 75 times a0, so the comparator's noise dithers the loop.
