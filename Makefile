@@ -17,10 +17,11 @@ SEQ_DIR = build/gd_seq
 
 all: seq
 
-# Python packages, pinned; the stamp keeps a second make from asking pip again
+# Python packages, pinned, and patch for signoff's planted faults; the stamp keeps a second make from asking again
 deps: build/deps.stamp
 
 build/deps.stamp: requirements.txt
+	command -v patch >/dev/null || (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	mkdir -p build
 	touch $@

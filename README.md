@@ -41,7 +41,7 @@ its worst figure, and the main curves.
 
 ## Results
 
-The table below comes from the sign-off run of .ci/run on a clean clone of commit 0565767 on 2026-12-24, in
+The table below comes from the sign-off run of .ci/run on a clean clone of commit 676773f on 2026-12-24, in
 which signoff/gardelta.toml ended SIGNOFF OPEN (61 of 63 spec items met, the other two listed in
 signoff/pending) and signoff/int1.toml ended SIGNOFF PASS, with all four planted faults caught. Every bench
 that contains the first integrator simulates its capacitance-only extraction (gd_int1 is drawn); every other
@@ -56,22 +56,22 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
 |---|---|---|---|---|---|---|
-| sndr | ≥ 74 dB | 77.68 | 77.56 | 77.08 | 77.44 |  |
-| sndr_stretch | ≥ 80 dB | 77.68 | 77.56 | 77.08 | 77.44 |  |
-| dc_agree | ≤ 0.5 % | 0.0305 | 0 | 0 | 0.0305 |  |
-| dc_agree_mismatch | ≤ 0.5 % |  |  |  |  | 0.0153 |
-| main_sine | ≥ 40 dB | 48.6 |  |  |  |  |
-| main_dc | ≤ 1.0 % | 0.0177 | 0.0128 | 0.0128 | 0.0177 |  |
-| wake_up | ≤ 10 us | 5.546 | 5.97 | 6.537 | 5.546 |  |
-| wake_up_mismatch | ≤ 10 us |  |  |  |  | 7.981 |
+| sndr | ≥ 74 dB | 77.72 | 77.63 | 77.18 | 77.23 |  |
+| sndr_stretch | ≥ 80 dB | 77.72 | 77.63 | 77.18 | 77.23 |  |
+| dc_agree | ≤ 0.5 % | 0.0305 | 0 | 0 | 0.0153 |  |
+| dc_agree_mismatch | ≤ 0.5 % |  |  |  |  | 0.0458 |
+| main_sine | ≥ 40 dB | 48.8 |  |  |  |  |
+| main_dc | ≤ 1.0 % | 0.0177 | 0.0128 | 0.0128 | 0.0024 |  |
+| wake_up | ≤ 10 us | 5.546 | 5.97 | 6.527 | 5.546 |  |
+| wake_up_mismatch | ≤ 10 us |  |  |  |  | 7.982 |
 | i_active | ≤ 80 uA | 53.01 |  |  |  |  |
 | i_pd | ≤ 2 uA | 0.05966 | 0.04277 | 0.07528 | 1.44 |  |
 | ota1_gain | ≥ 55 dB | 69.33 | 68.63 | 57.09 | 65.7 |  |
-| ota1_pm | ≥ 60 deg | 86.63 | 88.16 | 87.87 | 85.6 |  |
-| int1_settle | ≤ 0.8 us | 0.2836 | 0.3667 | 0.3192 | 0.2239 |  |
+| ota1_pm | ≥ 60 deg | 86.84 | 87.8 | 88.1 | 85.78 |  |
+| int1_settle | ≤ 0.8 us | 0.2783 | 0.3588 | 0.3122 | 0.2192 |  |
 | moscap_cv | ≤ 10 % | 1.953 | 2.656 | 3.198 | 1.572 |  |
 | moscap_overdrive | ≥ 0.1 V | 0.4393 | 0.2672 | 0.3887 | 0.6215 |  |
-| ota1_cm_pm | ≥ 45 deg | 82.8 | 81.73 | 84.22 | 83.04 |  |
+| ota1_cm_pm | ≥ 45 deg | 83.2 | 82.26 | 84.71 | 83.37 |  |
 | ota2_pm | ≥ 60 deg | 87.54 | 88.05 | 88 | 86.92 |  |
 | ota2_cm_pm | ≥ 45 deg | 81.16 | 80.77 | 82.67 | 81.48 |  |
 | bias_start | ≤ 10 us | 0.08355 | 0.09958 | 0.1169 | 0.1207 |  |
@@ -89,7 +89,7 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_o1_cmfb_n | ≤ 50 kohm |  | 19.68 | 17.43 |  |  |
 | review_o1_cmfb_p | ≤ 50 kohm |  | 13.52 | 13.77 |  |  |
 | review_o2_decide | ≥ 1  | 1 | 1 | 1 | 1 |  |
-| review_o2_time | ≤ 20 ns | 0.861 | 2.03 | 1.24 | 0.59 |  |
+| review_o2_time | ≤ 20 ns | 0.861 | 2.02 | 1.24 | 0.59 |  |
 | review_o2_margin | ≥ 0 ns | 102.9 | 158.7 | 131.2 | 77.92 |  |
 | review_o3_ota1 | ≥ 0 V | 0.06173 | 0.04927 | 0.02332 | 0.07256 |  |
 | review_o3_ota2 | ≥ 0 V | 0.06139 | 0.04894 | 0.03286 | 0.07224 |  |
@@ -99,10 +99,10 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_bias_ib1 | ≥ 2 uA | 3.191 | 2.223 | 3.028 | 4.465 |  |
 | offset_ota1 | ≤ 5 mV |  |  |  |  | 1.932 |
 | offset_comp | ≤ 30 mV |  |  |  |  | 13.45 |
-| swing_x1 | ≤ 0.1 V | 0.0614 | 0.0739 | 0.0702 | 0.0473 |  |
-| swing_x2 | ≤ 0.1 V | 0.0182 | 0.0241 | 0.0248 | 0.0119 |  |
-| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0643 |
-| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.0149 |
+| swing_x1 | ≤ 0.1 V | 0.0556 | 0.067 | 0.0684 | 0.0433 |  |
+| swing_x2 | ≤ 0.1 V | 0.0167 | 0.0221 | 0.024 | 0.0112 |  |
+| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0565 |
+| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.012 |
 | review_decisions | ≤ 0  | 0 | 0 | 0 | 0 |  |
 | review_decisions_held | ≤ 0  | 0 | 0 | 0 | 0 |  |
 | review_decisions_mismatch | ≤ 0  |  |  |  |  | 0 |
@@ -113,21 +113,21 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_ready_mismatch | ≤ 10 us |  |  |  |  | 9.747 |
 | review_bootsw_stress | ≤ 1.98 V |  |  |  | 2.002 |  |
 | crossing_ota1_gain | ≥ 55 dB |  |  |  | 48.84 |  |
-| review_l1_dc_x1 | ≤ 0.1 V | 0.0678 | 0.0904 | 0.0883 | 0.0542 |  |
-| review_l1_dc_x2 | ≤ 0.1 V | 0.0519 | 0.0849 | 0.0737 | 0.0198 |  |
-| review_l1_sine_x1 | ≤ 0.1 V | 0.0668 | 0.0977 | 0.0897 | 0.0513 |  |
-| review_l1_sine_x2 | ≤ 0.1 V | 0.0248 | 0.0439 | 0.0396 | 0.0145 |  |
+| review_l1_dc_x1 | ≤ 0.1 V | 0.0591 | 0.0891 | 0.0799 | 0.0495 |  |
+| review_l1_dc_x2 | ≤ 0.1 V | 0.0387 | 0.0925 | 0.0772 | 0.0224 |  |
+| review_l1_sine_x1 | ≤ 0.1 V | 0.0605 | 0.0847 | 0.0824 | 0.049 |  |
+| review_l1_sine_x2 | ≤ 0.1 V | 0.0241 | 0.0415 | 0.0366 | 0.0141 |  |
 | review_l1_overload | ≤ 50  | 0 | 0 | 0 | 0 |  |
-| review_b3_snr | ≥ 74 dB | 77.86 | 78.1 | 77.54 | 77.61 |  |
-| review_b3_sdr | ≥ 74 dB | 91.49 | 86.86 | 87.05 | 91.62 |  |
+| review_b3_snr | ≥ 74 dB | 78 | 78 | 77.61 | 77.34 |  |
+| review_b3_sdr | ≥ 74 dB | 89.81 | 88.46 | 87.48 | 93.48 |  |
 
 The two rows that miss are review_bootsw_stress (after three recorded attempts) and crossing_ota1_gain, a
 crossing of the supply and temperature ranges; sndr_stretch is a stretch row and gates nothing.
 
-main_dc gives 0.0177% at tt and ff_hot and 0.0128% at the slow corners: the noiseless loop produces nearly the
-same bit pattern for a 0.3 V input at every corner. The mismatch samples move it to 0.40 to 1.15%, where no
-row applies yet. Their error is OTA 1's offset in the loop: tran_dc reads it from the virtual grounds at the
-end of phase 2 (2.05 to 5.62 mV), and the model converts with it to within 0.016% of the transistors. The
+main_dc gives 0.0024 to 0.0177%: the noiseless loop produces nearly the same bit pattern for a 0.3 V input at
+every corner. The mismatch samples move it to 0.38 to 1.15%, where no row applies yet. Their error is OTA 1's
+offset in the loop: tran_dc reads it from the virtual grounds at the end of phase 2 (2.05 to 5.62 mV), and the
+model converts with it to within 0.046% of the transistors. The
 block bench offset_ota1 draws the mismatch of other devices and gives 0.07 to 1.93 mV, so its row does not
 hold the loop's offset; that finding stands in signoff/pending. The active current is 53.0 uA at tt (75.0 uA
 at ff_hot, where no row applies). The review_decisions rows count, from READY on, comparator decisions
@@ -137,7 +137,7 @@ any run.
 ![tran_sine at tt](doc/tran_sine_tt.png)
 
 The sine record at tt: 361 bits after READY and 16 skipped clocks, sinc3 decimation by 16 to a 16 kHz band,
-48.6 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms). It was 42.5 dB before Cs1 and Cs2
+48.8 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms). It was 42.5 dB before Cs1 and Cs2
 were rescaled.
 
 ![wake at tt](doc/wake_tt.png)
@@ -184,7 +184,9 @@ resistors and capacitors low; ff, 1.98 V and 105 C with them high; and ff, 1.98 
 tran_dc at ss_cold with the input common mode at 0.85 and 0.95 V and with +-0.5 V of input, and the whole
 circuit through a 10 us supply ramp with PD low. doc/crossings.md records what each run printed. The crossing
 where a row failed (OTA 1's gain at ff, 105 C and 1.62 V) is kept as row crossing_ota1_gain and is listed as
-unmet.
+unmet. In the last run the supply ramp at ss_cold raised READY before the preset was released, because
+BIASOK came at 0.89 V of supply with the sequencer's flops not all cleared; it is listed in signoff/pending
+as crossing_supply_ramp, and PD must be held high until the supply is inside its range.
 
 ## Pins
 
@@ -194,7 +196,7 @@ unmet.
 | INP, INN | analog input | differential input, ±0.5 V full scale, common mode 0.9 V ± 50 mV |
 | VREFP, VREFN | analog input | 1.2125 V and 0.5875 V, driven through up to 1 kOhm |
 | CLK | digital input | 512 kHz; CLK high is phase 1. It may keep running in power-down |
-| PD | digital input | high: power-down, no static current, every switch open |
+| PD | digital input | high: power-down, no static current, every switch open; held high until VDD is inside its range |
 | BS | digital output | the bit stream, valid on CLK rising, low until READY |
 | READY | digital output | high once the integrators have been preset and released |
 
@@ -255,13 +257,15 @@ SKY130 PDK under `$PDK_ROOT`, and Python 3 with pip. Only a run whose last line 
 
 ## CPU budget
 
-A clean clone of commit 0565767 ran `.ci/run` in 18.3 minutes on eight cores with 8,083 s of user time
-(2.25 core-hours), against 30 minutes and 2.8 core-hours. «TWO» The three clean clones before the model
-(commits 05e4450, 4effb71 and a656545) took 21.5 to 27.1 minutes and 2.66 to 3.41 core-hours as the machine's
-speed moved: a fixed 40-clock tran_dc deck took 159 s alone before the first and 218 s and 179 s after the
-others. The line ci_time in signoff/pending keeps these figures.
+A clean clone of commit 676773f ran `.ci/run` in 23.2 minutes on eight cores with 9,120 s of user time
+(2.53 core-hours), against 30 minutes and 2.8 core-hours. An hour before, commit 0565767, which differs from
+it in Cs1, Ca1, Ca2 and the comparator bench, took 18.3 minutes and 8,083 s (2.25 core-hours). Its tran_dc
+and tran_sine records have the same number of time points within 0.02%, and its block benches took the same
+seconds, while its whole-circuit runs took 22 to 27% less, so the machine's speed moved the time, as in the three
+clean clones before the model (commits 05e4450, 4effb71 and a656545: 21.5 to 27.1 minutes and 2.66 to 3.41
+core-hours). The line ci_time in signoff/pending keeps these figures.
 
-A whole-circuit transient costs about 3 s of one core a clock while eight runs share the eight cores. The
+A whole-circuit transient costs about 3 to 4 s of one core a clock while eight runs share the eight cores. The
 decks integrate with Gear at reltol = 1e-3 and a 5 ns maximum step, with 1 ns points for 50 ns after each CLK
 rising edge and 31 ns after each falling edge (benches/gardelta_bench.inc). Against the trapezoidal
 reltol = 1e-4 decks that came before, a 40-clock tran_dc at tt took 28% fewer solver iterations with every bit
@@ -270,26 +274,26 @@ the same. Longer steps or looser tolerances changed held comparator decisions in
 BSIM4 devices, 149 of them in the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a
 clock.
 
-Seconds of each bench in the eight-core run, each run's wall time while eight runs shared the eight cores
+Seconds of each bench in the eight-core run of commit 676773f, each run's wall time while eight runs shared the eight cores
 (close to its CPU time, since each ngspice run has one thread):
 
 | bench | clocks a run | runs | seconds, all runs | seconds, longest run |
 |---|---|---|---|---|
-| tran_dc | 268, and its model | 4 corners and 3 mismatch samples | 5,327 | 790 |
-| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,019 | 1,019 |
-| wake | 4 cases of about 10 | 4 corners and 5 mismatch samples | 949 | 117 |
-| pd | 26 | 4 corners | 217 | 56 |
-| comp_decide | 9 | 4 corners | 170 | 46 |
-| offset_comp | | 5 mismatch samples | 123 | 26 |
-| model_sndr | block benches and 153,000 model clocks | 4 corners | 78 | 23 |
-| int1_step | | 4 corners | 73 | 19 |
-| seq_flow | | once | 49 | 49 |
-| bias_start | | 4 corners, 3 cases | 35 | 4 |
-| bootsw_stress | 3 | ff_hot | 27 | 27 |
-| the other block benches and seq_bench | | | 26 | 3 |
-| total | | | 8,093 | |
+| tran_dc | 268, and its model | 4 corners and 3 mismatch samples | 6,837 | 1,081 |
+| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,317 | 1,317 |
+| wake | 4 cases of about 10 | 4 corners and 5 mismatch samples | 1,118 | 165 |
+| pd | 26 | 4 corners | 273 | 80 |
+| comp_decide | 9 | 4 corners | 172 | 45 |
+| offset_comp | | 5 mismatch samples | 126 | 27 |
+| model_sndr | block benches and 153,000 model clocks | 4 corners | 74 | 20 |
+| int1_step | | 4 corners | 70 | 18 |
+| seq_flow | | once | 53 | 53 |
+| bias_start | | 4 corners, 3 cases | 40 | 4 |
+| bootsw_stress | 3 | ff_hot | 28 | 28 |
+| the other block benches and seq_bench | | | 23 | 3 |
+| total | | | 10,133 | |
 
-The rest of the user time is the build, `make test`, the layout checks and the planted faults (34 s for the
+The rest of the user time is the build, `make test`, the layout checks and the planted faults (37 s for the
 three of gardelta, whose model fault reruns model_sndr at the four corners). signoff starts the sine record
 first, so it sets the wall time. The model adds about 8 s of block benches to each tran_dc run. tran_dc's
 268 clocks are the 256-clock sinc2 window after READY, and its three mismatch samples belong to the locked

@@ -8,7 +8,7 @@ input common mode down to the OTA input common mode (0.216 VDD), while the OTA o
 every MOSCAP sees about 0.54 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
 the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat within 3.2%.
 
-The figures below come from the clean-clone sign-off run of commit 0565767 (.ci/run, 2026-12-24) and say
+The figures below come from the clean-clone sign-off run of commit 676773f (.ci/run, 2026-12-24) and say
 whether each is a model figure, a transistor figure with the first integrator extracted from its layout
 (gd_int1, drawn in klayout.db and checked in Magic and netgen), or a schematic figure. Transistor runs are noiseless transients, so noise enters only the
 model, where it is estimated from .noise, because ngspice has no periodic noise analysis.
@@ -17,17 +17,17 @@ model, where it is estimated from .noise, because ngspice has no periodic noise 
 
 | figure | value | corner | source |
 |---|---|---|---|
-| SNDR, -3 dBFS at 523 Hz, 10 Hz to 2 kHz | 77.08 dB (77.08 to 77.68 over the corners) | ss_hot | model |
-| SNR, SDR | 77.54 dB, 86.86 dB | ss_hot, ss_cold | model |
-| model against transistors, 0.3 V DC, 256-clock sinc2 mean | 0.031% of full scale, 0.015% with mismatch | tt, ff_hot | model and transistors |
-| DC error at 0.3 V | 0.018% of full scale (0.40 to 1.15% in the three mismatch samples) | tt, ff_hot | transistors |
-| sine on transistors, -3 dBFS, 16 kHz band, noiseless | 48.6 dB | tt | transistors |
-| wake-up, PD falling to bias within 2% and common modes within 20 mV | 6.54 us, 7.98 us with mismatch | ss_hot | transistors |
+| SNDR, -3 dBFS at 523 Hz, 10 Hz to 2 kHz | 77.18 dB (77.18 to 77.72 over the corners) | ss_hot | model |
+| SNR, SDR | 77.34 dB, 87.48 dB | ff_hot, ss_hot | model |
+| model against transistors, 0.3 V DC, 256-clock sinc2 mean | 0.031% of full scale, 0.046% with mismatch | tt | model and transistors |
+| DC error at 0.3 V | 0.018% of full scale (0.38 to 1.15% in the three mismatch samples) | tt | transistors |
+| sine on transistors, -3 dBFS, 16 kHz band, noiseless | 48.8 dB | tt | transistors |
+| wake-up, PD falling to bias within 2% and common modes within 20 mV | 6.53 us, 7.98 us with mismatch | ss_hot | transistors |
 | PD falling to READY | 9.75 us | every corner | transistors |
 | active supply current | 53.0 uA (75.0 uA at ff_hot) | tt | transistors |
 | power-down supply current, CLK running | 1.44 uA | ff_hot | transistors |
-| OTA 1 DC gain, phase margin | 57.1 dB, 85.6 deg | ss_hot, ff_hot | extracted core |
-| integrator 1 settling to 0.1% of 0.3 V | 0.367 us | ss_cold | extracted core |
+| OTA 1 DC gain, phase margin | 57.1 dB, 85.8 deg | ss_hot, ff_hot | extracted core |
+| integrator 1 settling to 0.1% of 0.3 V | 0.359 us | ss_cold | extracted core |
 | MOSCAP capacitance change over ±0.1 V | 3.20% | ss_hot | schematic |
 | drawn first integrator | 28,281 um2 | | layout |
 
@@ -39,7 +39,7 @@ model, where it is estimated from .noise, because ngspice has no periodic noise 
 | INP, INN | analog input | differential input, ±0.5 V full scale, common mode 0.9 V ± 50 mV |
 | VREFP, VREFN | analog input | 1.2125 V and 0.5875 V, driven through up to 1 kOhm |
 | CLK | digital input | 512 kHz, CLK high is phase 1; it may keep running in power-down |
-| PD | digital input | high: power-down, no static current, every switch open |
+| PD | digital input | high: power-down, no static current, every switch open; held high until VDD is inside its range |
 | BS | digital output | the bit stream, valid on CLK rising, low until READY |
 | READY | digital output | high once the integrators have been preset and released |
 
@@ -54,9 +54,10 @@ model, where it is estimated from .noise, because ngspice has no periodic noise 
 | references | VREFP 1.2125 V, VREFN 0.5875 V |
 | loads | 20 fF on BS and on READY |
 
-Hold PD high until the supply is inside its range. The bias block's run detector has no supply threshold,
-and in bias_start's 1 ms supply ramp to 1.62 V with PD low BIASOK rises 0.5 ms into the ramp, near half the
-supply, so READY could rise with the supply still low.
+Hold PD high until the supply is inside its range. The bias block's run detector has no supply threshold:
+in bias_start's 1 ms supply ramp to 1.62 V with PD low BIASOK rises 0.5 ms into the ramp, near half the
+supply, and in a 10 us ramp with PD low at ss, -40 C, the sequencer left reset at 0.89 V without all of its
+flops cleared and raised READY before the preset was released (doc/crossings.md).
 
 A conversion of a DC input takes the mean of the bit stream times VREFP - VREFN: a sinc2 mean over 256 clocks
 gives the DC rows below, and sinc3 decimation gives the sine figures.
@@ -70,22 +71,22 @@ value of "not measured" means that no bench of this tree prints the figure.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sndr | ≥ 74 dB | 77.08 dB | ss_hot | model, from block runs with gd_int1 extracted |
-| sndr_stretch (stretch) | ≥ 80 dB | 77.08 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| sndr | ≥ 74 dB | 77.18 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| sndr_stretch (stretch) | ≥ 80 dB | 77.18 dB | ss_hot | model, from block runs with gd_int1 extracted |
 | dc_agree | ≤ 0.5 % | 0.0305 % | tt | model against transistors, gd_int1 extracted |
-| dc_agree_mismatch | ≤ 0.5 % | 0.0153 % | tt sample 3 | model against transistors, gd_int1 extracted |
-| main_sine | ≥ 40 dB | 48.6 dB | tt | transistors, gd_int1 extracted |
+| dc_agree_mismatch | ≤ 0.5 % | 0.0458 % | tt sample 3 | model against transistors, gd_int1 extracted |
+| main_sine | ≥ 40 dB | 48.8 dB | tt | transistors, gd_int1 extracted |
 | main_dc | ≤ 1.0 % | 0.0177 % | tt | transistors, gd_int1 extracted |
-| wake_up | ≤ 10 us | 6.537 us | ss_hot | transistors, gd_int1 extracted |
-| wake_up_mismatch | ≤ 10 us | 7.981 us | tt sample 3 | transistors, gd_int1 extracted |
+| wake_up | ≤ 10 us | 6.527 us | ss_hot | transistors, gd_int1 extracted |
+| wake_up_mismatch | ≤ 10 us | 7.982 us | tt sample 3 | transistors, gd_int1 extracted |
 | i_active | ≤ 80 uA | 53.01 uA | tt | transistors, gd_int1 extracted |
 | i_pd | ≤ 2 uA | 1.44 uA | ff_hot | transistors, gd_int1 extracted |
 | ota1_gain | ≥ 55 dB | 57.09 dB | ss_hot | transistors, gd_int1 extracted |
-| ota1_pm | ≥ 60 deg | 85.6 deg | ff_hot | transistors, gd_int1 extracted |
-| int1_settle | ≤ 0.8 us | 0.3667 us | ss_cold | transistors, gd_int1 extracted |
+| ota1_pm | ≥ 60 deg | 85.78 deg | ff_hot | transistors, gd_int1 extracted |
+| int1_settle | ≤ 0.8 us | 0.3588 us | ss_cold | transistors, gd_int1 extracted |
 | moscap_cv | ≤ 10 % | 3.198 % | ss_hot | schematic |
 | moscap_overdrive | ≥ 0.1 V | 0.2672 V | ss_cold | schematic |
-| ota1_cm_pm | ≥ 45 deg | 81.73 deg | ss_cold | transistors, gd_int1 extracted |
+| ota1_cm_pm | ≥ 45 deg | 82.26 deg | ss_cold | transistors, gd_int1 extracted |
 | ota2_pm | ≥ 60 deg | 86.92 deg | ff_hot | schematic |
 | ota2_cm_pm | ≥ 45 deg | 80.77 deg | ss_cold | schematic |
 | bias_start | ≤ 10 us | 0.1207 us | ff_hot tramp=0.001 | schematic |
@@ -103,7 +104,7 @@ value of "not measured" means that no bench of this tree prints the figure.
 | review_o1_cmfb_n | ≤ 50 kohm | 19.68 kohm | ss_cold | schematic |
 | review_o1_cmfb_p | ≤ 50 kohm | 13.77 kohm | ss_hot | schematic |
 | review_o2_decide | ≥ 1  | 1 | ff_hot | schematic |
-| review_o2_time | ≤ 20 ns | 2.03 ns | ss_cold | schematic |
+| review_o2_time | ≤ 20 ns | 2.02 ns | ss_cold | schematic |
 | review_o2_margin | ≥ 0 ns | 77.92 ns | ff_hot | schematic |
 | review_o3_ota1 | ≥ 0 V | 0.02332 V | ss_hot | transistors, gd_int1 extracted |
 | review_o3_ota2 | ≥ 0 V | 0.03286 V | ss_hot | schematic |
@@ -113,10 +114,10 @@ value of "not measured" means that no bench of this tree prints the figure.
 | review_bias_ib1 | ≥ 2 uA | 2.223 uA | ss_cold | schematic |
 | offset_ota1 | ≤ 5 mV | 1.932 mV | tt sample 1 | transistors, gd_int1 extracted |
 | offset_comp | ≤ 30 mV | 13.45 mV | tt sample 4 | schematic |
-| swing_x1 | ≤ 0.1 V | 0.0739 V | ss_cold | transistors, gd_int1 extracted |
-| swing_x2 | ≤ 0.1 V | 0.0248 V | ss_hot | transistors, gd_int1 extracted |
-| swing_x1_mismatch | ≤ 0.1 V | 0.0643 V | tt sample 1 | transistors, gd_int1 extracted |
-| swing_x2_mismatch | ≤ 0.1 V | 0.0149 V | tt sample 1 | transistors, gd_int1 extracted |
+| swing_x1 | ≤ 0.1 V | 0.0684 V | ss_hot | transistors, gd_int1 extracted |
+| swing_x2 | ≤ 0.1 V | 0.024 V | ss_hot | transistors, gd_int1 extracted |
+| swing_x1_mismatch | ≤ 0.1 V | 0.0565 V | tt sample 2 | transistors, gd_int1 extracted |
+| swing_x2_mismatch | ≤ 0.1 V | 0.012 V | tt sample 2 | transistors, gd_int1 extracted |
 | review_decisions | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
 | review_decisions_held | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
 | review_decisions_mismatch | ≤ 0  | 0 | tt sample 3 | transistors, gd_int1 extracted |
@@ -127,13 +128,13 @@ value of "not measured" means that no bench of this tree prints the figure.
 | review_ready_mismatch | ≤ 10 us | 9.747 us | tt sample 5 | transistors, gd_int1 extracted |
 | review_bootsw_stress | ≤ 1.98 V | 2.002 V | ff_hot | schematic |
 | crossing_ota1_gain | ≥ 55 dB | 48.84 dB | ff_hot vdd=1.62 | transistors, gd_int1 extracted |
-| review_l1_dc_x1 | ≤ 0.1 V | 0.0904 V | ss_cold | model, from block runs with gd_int1 extracted |
-| review_l1_dc_x2 | ≤ 0.1 V | 0.0849 V | ss_cold | model, from block runs with gd_int1 extracted |
-| review_l1_sine_x1 | ≤ 0.1 V | 0.0977 V | ss_cold | model, from block runs with gd_int1 extracted |
-| review_l1_sine_x2 | ≤ 0.1 V | 0.0439 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_dc_x1 | ≤ 0.1 V | 0.0891 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_dc_x2 | ≤ 0.1 V | 0.0925 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_sine_x1 | ≤ 0.1 V | 0.0847 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_sine_x2 | ≤ 0.1 V | 0.0415 V | ss_cold | model, from block runs with gd_int1 extracted |
 | review_l1_overload | ≤ 50  | 0 | tt | model, from block runs with gd_int1 extracted |
-| review_b3_snr | ≥ 74 dB | 77.54 dB | ss_hot | model, from block runs with gd_int1 extracted |
-| review_b3_sdr | ≥ 74 dB | 86.86 dB | ss_cold | model, from block runs with gd_int1 extracted |
+| review_b3_snr | ≥ 74 dB | 77.34 dB | ff_hot | model, from block runs with gd_int1 extracted |
+| review_b3_sdr | ≥ 74 dB | 87.48 dB | ss_hot | model, from block runs with gd_int1 extracted |
 
 Rows not met, each listed in signoff/pending with its reason:
 
@@ -141,12 +142,12 @@ Rows not met, each listed in signoff/pending with its reason:
   attempts (doc/failures.md).
 - crossing_ota1_gain: OTA 1's gain is 48.8 dB at ff, 105 C and 1.62 V against 55 dB, where its P-side output
   cascode leaves saturation.
-- sndr_stretch: 77.08 dB against the stretch goal of 80 dB. A stretch row gates nothing. OTA 1's flicker
+- sndr_stretch: 77.18 dB against the stretch goal of 80 dB. A stretch row gates nothing. OTA 1's flicker
   noise (25 uV in band) is the largest term.
 
-signoff/pending also keeps three items that are not rows: the CI time on two cores, the READY goal of 6 us
-(see Power-down and wake-up) and OTA 1's offset in the loop with mismatch, which reaches 5.62 mV in one
-sample against the 5 mV of row offset_ota1.
+signoff/pending also keeps four items that are not rows: the CI time on two cores, the READY goal of 6 us
+(see Power-down and wake-up), OTA 1's offset in the loop with mismatch, which reaches 5.62 mV in one sample
+against the 5 mV of row offset_ota1, and the supply ramp with PD low at ss_cold (Operating conditions).
 
 ## Main curves
 
@@ -182,9 +183,9 @@ finite-gain factors of a delaying integrator from OTA 1's and OTA 2's forward ga
 (ota1_loop and ota2_loop). The CMFB holds each output pair about VCMO, so the virtual grounds carry the
 common mode of the two MOSCAP voltages and the sampling capacitors return it as charge. The MIM capacitors
 are the kit's at that corner with the sizes of cells/gardelta.spice. The comparator decides against the
-threshold that model_comp found after a high and after a low decision, which holds its offset and
-hysteresis at its own inputs. Its summer is the passive capacitor sum of the netlist, with the switches left
-out.
+threshold that model_comp finds after a high and after a low decision, with the top level's summer
+capacitors and closed branch switches on its inputs, so the thresholds hold its offset, hysteresis and
+kickback. In the loop the summer is the passive sum of those capacitors.
 
 Noise is drawn with fixed seeds:
 
@@ -200,14 +201,18 @@ In-band noise of each source in that run:
 
 | corner | c1 | c2 | OTA 1 gain | kT/C | OTA 1 thermal | OTA 1 flicker | comparator | SNDR | SNR | SDR | HD3 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.115 | 0.178 | 69.4 dB | 13.2 uV | 15.0 uV | 25.1 uV | 0.59 mV | 77.68 dB | 77.86 dB | 91.49 dB | -91.8 dBc |
-| ss_cold | 0.130 | 0.203 | 68.7 dB | 11.0 uV | 12.3 uV | 25.0 uV | 1.87 mV | 77.56 dB | 78.10 dB | 86.86 dB | -86.9 dBc |
-| ss_hot | 0.132 | 0.206 | 57.1 dB | 14.0 uV | 15.7 uV | 25.1 uV | 0.93 mV | 77.08 dB | 77.54 dB | 87.05 dB | -87.1 dBc |
-| ff_hot | 0.101 | 0.155 | 65.7 dB | 15.8 uV | 17.7 uV | 25.0 uV | 0.56 mV | 77.44 dB | 77.61 dB | 91.62 dB | -91.9 dBc |
+| tt | 0.104 | 0.178 | 69.4 dB | 13.9 uV | 15.4 uV | 25.1 uV | 0.60 mV | 77.72 dB | 78.00 dB | 89.81 dB | -90.1 dBc |
+| ss_cold | 0.117 | 0.203 | 68.7 dB | 11.6 uV | 12.6 uV | 25.0 uV | 1.81 mV | 77.63 dB | 78.00 dB | 88.46 dB | -88.6 dBc |
+| ss_hot | 0.119 | 0.206 | 57.1 dB | 14.7 uV | 16.1 uV | 25.1 uV | 0.92 mV | 77.18 dB | 77.61 dB | 87.48 dB | -87.6 dBc |
+| ff_hot | 0.091 | 0.155 | 65.7 dB | 16.7 uV | 18.1 uV | 25.0 uV | 0.59 mV | 77.23 dB | 77.34 dB | 93.48 dB | -93.8 dBc |
 
 The comparator column is its rms noise at its own input in each decision. It and the summer's kT/C are shaped by
-the loop's second-order noise transfer, and int2's kT/C by its first-order one, so they add nothing visible
-in band. The signal of -3 dBFS is 0.25 V rms.
+the loop's second-order noise transfer, and int2's kT/C by its first-order one, so they add little in band.
+The comparator's noise does widen the integrator swings, because the passive summer divides its inputs by
+the sum of its capacitors, about 75 times Ca0: without it the model's DC sweep at ss_cold gives 0.075 V for
+x1 and 0.062 V for x2 instead of 0.089 and 0.093 V. Its estimate at ss_cold is three times the other corners',
+because 0.4 VDD on the strobe leaves the comparator's tail near its threshold there, and it has not been
+checked against the noise of a real decision. The signal of -3 dBFS is 0.25 V rms.
 
 OTA 2's noise and offset and the switches' charge injection are not modelled. The sine test runs 65,536
 clocks after 2,048 clocks of settling, decimates by 64 through sinc3 and takes SNDR over 10 Hz to 2 kHz from a
@@ -249,4 +254,4 @@ kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5% derate
 seq_bench checked 23,852 points on each of the RTL and the gate netlist with no failure and no unknown
 output. The routed design has a worst setup slack of 1,560.5 ns (slow corner, a 1,953 ns period with 20% of
 it for each port's delay) and a worst hold slack of 0.141 ns (fast corner), with no routing or antenna
-violation (seq_flow, 49 s of one core).
+violation (seq_flow, 52 s of one core).
