@@ -263,7 +263,10 @@ it in Cs1, Ca1, Ca2 and the comparator bench, took 18.3 minutes and 8,083 s (2.2
 and tran_sine records have the same number of time points within 0.02%, and its block benches took the same
 seconds, while its whole-circuit runs took 22 to 27% less, so the machine's speed moved the time, as in the three
 clean clones before the model (commits 05e4450, 4effb71 and a656545: 21.5 to 27.1 minutes and 2.66 to 3.41
-core-hours). The line ci_time in signoff/pending keeps these figures.
+core-hours). A clean clone of commit 1a34cf9, which differs from 676773f only in the docs, signoff/pending
+and the Makefile's install line, ran `.ci/run` held to two cores (`taskset -c 0,1`, with an empty HOME) in
+87.4 minutes with 10,301 s of user time (2.86 core-hours, over the 2.8), against 100 minutes; every figure of its
+results table equals the eight-core run's. The line ci_time in signoff/pending keeps these figures.
 
 A whole-circuit transient costs about 3 to 4 s of one core a clock while eight runs share the eight cores. The
 decks integrate with Gear at reltol = 1e-3 and a 5 ns maximum step, with 1 ns points for 50 ns after each CLK

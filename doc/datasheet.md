@@ -145,7 +145,7 @@ Rows not met, each listed in signoff/pending with its reason:
 - sndr_stretch: 77.18 dB against the stretch goal of 80 dB. A stretch row gates nothing. OTA 1's flicker
   noise (25 uV in band) is the largest term.
 
-signoff/pending also keeps four items that are not rows: the CI time on two cores, the READY goal of 6 us
+signoff/pending also keeps four items that are not rows: the CI time (87.4 minutes on two cores, 2.86 core-hours), the READY goal of 6 us
 (see Power-down and wake-up), OTA 1's offset in the loop with mismatch, which reaches 5.62 mV in one sample
 against the 5 mV of row offset_ota1, and the supply ramp with PD low at ss_cold (Operating conditions).
 
