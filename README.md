@@ -266,7 +266,9 @@ clean clones before the model (commits 05e4450, 4effb71 and a656545: 21.5 to 27.
 core-hours). A clean clone of commit 1a34cf9, which differs from 676773f only in the docs, signoff/pending
 and the Makefile's install line, ran `.ci/run` held to two cores (`taskset -c 0,1`, with an empty HOME) in
 87.4 minutes with 10,301 s of user time (2.86 core-hours, over the 2.8), against 100 minutes; every figure of its
-results table equals the eight-core run's. The line ci_time in signoff/pending keeps these figures.
+results table equals the eight-core run's. Right after it, a clean clone of commit b4709a2 (the same circuits
+and benches) took 27.1 minutes and 12,263 s (3.41 core-hours) on eight cores with the same table, 19% more
+core time for the same work than on two cores. The line ci_time in signoff/pending keeps these figures.
 
 A whole-circuit transient costs about 3 to 4 s of one core a clock while eight runs share the eight cores. The
 decks integrate with Gear at reltol = 1e-3 and a 5 ns maximum step, with 1 ns points for 50 ns after each CLK
