@@ -10,8 +10,9 @@ the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat withi
 
 The figures below come from the clean-clone sign-off run of commit 676773f (.ci/run, 2026-12-24) and say
 whether each is a model figure, a transistor figure with the first integrator extracted from its layout
-(gd_int1, drawn in klayout.db and checked in Magic and netgen), or a schematic figure. Transistor runs are noiseless transients, so noise enters only the
-model, where it is estimated from .noise, because ngspice has no periodic noise analysis.
+(gd_int1, drawn in klayout.db and checked in Magic and netgen), or a schematic figure. Transistor runs are
+noiseless transients, so noise enters only the model, where it is estimated from .noise, because ngspice has
+no periodic noise analysis.
 
 ## Key figures
 
@@ -145,9 +146,10 @@ Rows not met, each listed in signoff/pending with its reason:
 - sndr_stretch: 77.18 dB against the stretch goal of 80 dB. A stretch row gates nothing. OTA 1's flicker
   noise (25 uV in band) is the largest term.
 
-signoff/pending also keeps four items that are not rows: the CI time (87.4 minutes on two cores, 2.86 core-hours), the READY goal of 6 us
-(see Power-down and wake-up), OTA 1's offset in the loop with mismatch, which reaches 5.62 mV in one sample
-against the 5 mV of row offset_ota1, and the supply ramp with PD low at ss_cold (Operating conditions).
+signoff/pending also keeps four items that are not rows: the CI time (87.4 minutes on two cores, 2.86
+core-hours), the READY goal of 6 us (see Power-down and wake-up), OTA 1's offset in the loop with mismatch,
+which reaches 5.62 mV in one sample against the 5 mV of row offset_ota1, and the supply ramp with PD low at
+ss_cold (Operating conditions).
 
 ## Main curves
 
