@@ -1,11 +1,14 @@
 Integrator 1 settling of a 0.3 V differential output step
 .include cells/gd_int1.spice
+.include cells/gd_clkgen.spice
 
-* Clocks from 2 us, preset released after two of them, as the sequencer does. The
-* next clock moves the output to -0.15 V differential, the measured one to +0.15 V.
+* CLK from 2 us, preset released after two clocks, as the sequencer does. The next
+* clock moves the output to -0.15 V differential, the measured one to +0.15 V.
 .param tper=1953.125n thalf={tper/2} tclk=2u tpre={tclk+2*tper} t0={tpre}
 .param c1nom={1/6.4}
 .param dstep={0.3/c1nom/4} dpre={0.15/c1nom/4} vlc=0.9
+.param vhalf={vdd/2}
+.csparam vhalf={vhalf}
 
 * supply, bias and references
 Vdd vdd 0 {vdd}
@@ -22,32 +25,26 @@ Rpre pre_s pre 1k
 Vpreb preb_s 0 PWL(0 0 {tpre} 0 {tpre+2n} {vdd})
 Rpreb preb_s preb 1k
 
-* phases: 15 ns non-overlap, the delayed phases 40 ns late on P2D rising
-Vp1 p1_s 0 PULSE(0 {vdd} {tclk+10n} 2n 2n {thalf-27n} {tper})
-Rp1 p1_s p1 1k
-Vp1b p1b_s 0 PULSE({vdd} 0 {tclk+10n} 2n 2n {thalf-27n} {tper})
-Rp1b p1b_s p1b 1k
-Vp1d p1d_s 0 PULSE(0 {vdd} {tclk+10n} 2n 2n {thalf-17n} {tper})
-Rp1d p1d_s p1d 1k
-Vp1db p1db_s 0 PULSE({vdd} 0 {tclk+10n} 2n 2n {thalf-17n} {tper})
-Rp1db p1db_s p1db 1k
-Vp2 p2_s 0 PULSE(0 {vdd} {tclk+thalf+10n} 2n 2n {thalf-27n} {tper})
-Rp2 p2_s p2 1k
-Vp2b p2b_s 0 PULSE({vdd} 0 {tclk+thalf+10n} 2n 2n {thalf-27n} {tper})
-Rp2b p2b_s p2b 1k
-Vp2d p2d_s 0 PULSE(0 {vdd} {tclk+thalf+50n} 2n 2n {thalf-57n} {tper})
-Rp2d p2d_s p2d 1k
-Vp2db p2db_s 0 PULSE({vdd} 0 {tclk+thalf+50n} 2n 2n {thalf-57n} {tper})
-Rp2db p2db_s p2db 1k
+* phases from the clock generator, CLK high in phase 1
+* D is held low, so DN and DNB carry the phase-2 DAC timing that the left plates see at the top level.
+Vclk clk_s 0 PULSE(0 {vdd} {tclk} 2n 2n {thalf-2n} {tper})
+Rclk clk_s clk 1k
+Ven en_s 0 {vdd}
+Ren en_s en 1k
+Vd d_s 0 0
+Rd d_s d 1k
+Xclk vdd 0 clk en d p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb strobe gd_clkgen
 
 * left-plate levels: sampled in phase 1 (A), driven in phase 2 (B)
-Vap ap_s 0 PWL(0 {vlc-dpre} {t0+tper} {vlc-dpre} {t0+tper+2n} {vlc+dstep})
+* Each pair moves in the middle of a phase in which its switches are open.
+.param ta={t0+3*tper/4} tb={t0+tper+tper/4}
+Vap ap_s 0 PWL(0 {vlc-dpre} {ta} {vlc-dpre} {ta+2n} {vlc+dstep})
 Rap ap_s ap 1k
-Van an_s 0 PWL(0 {vlc+dpre} {t0+tper} {vlc+dpre} {t0+tper+2n} {vlc-dstep})
+Van an_s 0 PWL(0 {vlc+dpre} {ta} {vlc+dpre} {ta+2n} {vlc-dstep})
 Ran an_s an 1k
-Vbp bp_s 0 PWL(0 {vlc+dpre} {t0+tper} {vlc+dpre} {t0+tper+2n} {vlc-dstep})
+Vbp bp_s 0 PWL(0 {vlc+dpre} {tb} {vlc+dpre} {tb+2n} {vlc-dstep})
 Rbp bp_s bp 1k
-Vbn bn_s 0 PWL(0 {vlc-dpre} {t0+tper} {vlc-dpre} {t0+tper+2n} {vlc+dstep})
+Vbn bn_s 0 PWL(0 {vlc-dpre} {tb} {vlc-dpre} {tb+2n} {vlc+dstep})
 Rbn bn_s bn 1k
 
 * left-plate switches
@@ -55,10 +52,10 @@ Xlapn c1lp p1d ap 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 Xlapp c1lp p1db ap vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xlann c1ln p1d an 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlanp c1ln p1db an vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xlbpn c1lp p2d bp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlbpp c1lp p2db bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xlbnn c1ln p2d bn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlbnp c1ln p2db bn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xlbpn c1lp dn bp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlbpp c1lp dnb bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xlbnn c1ln dn bn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlbnp c1ln dnb bn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cs1 and its right-plate switches
 XCs1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11
@@ -97,9 +94,13 @@ Cwc1rp c1rp 0 5f
 Cwc1rn c1rn 0 5f
 Cwc2lp c2lp 0 12f
 Cwc2ln c2ln 0 12f
+CwP1 p1 0 20f
+CwP2 p2 0 20f
+CwP1D p1d 0 15f
+CwP2D p2d 0 15f
 
 * capacitance references for c1 at this corner, outside the loop
-Vcalg calg 0 {0.753*vdd} ac 1
+Vcalg calg 0 {0.723*vdd} ac 1
 Vcals cals 0 {0.216*vdd}
 Xcalm calg cals vdd gd_moscap
 Vcalc calc 0 0.9 ac 1
@@ -128,26 +129,38 @@ alterparam dstep = $dstepv
 alterparam dpre = $dprev
 reset
 
-save v(x1p) v(x1n) v(vgp) v(vgn) v(p2)
+* Settling counts from CLK falling at the pin, so the phase-2 delays of the clock
+* generator (P2 after CLK, DN after P2) are inside the figure.
+save v(x1p) v(x1n) v(vgp) v(vgn) v(clk) v(p2) v(dn)
 tran 0.5n 9.85u 5.8u
 let vd = v(x1p) - v(x1n)
 let vcm = (v(x1p) + v(x1n)) / 2
 let t0 = 2u + 2 * 1953.125n
-let t2 = t0 + 3 * 1953.125n / 2 + 10n
+let t1 = t0 + 1953.125n
 let tend = t0 + 2 * 1953.125n - 17n
 let tpre2 = t0 + 1953.125n / 2 + 10n
+meas tran t2 when v(clk)=vhalf fall=1 from=$&t1 to=$&tend
+meas tran tp2 when v(p2)=vhalf rise=1 from=$&t2 to=$&tend
+meas tran tdn when v(dn)=vhalf rise=1 from=$&t2 to=$&tend
 meas tran vstart find vd at=tpre2
-meas tran vbefore find vd at=t2
+meas tran vbefore find vd at=$&t2
 meas tran vfinal find vd at=tend
 meas tran vcm_end find vcm at=tend
-meas tran vmax_p max v(x1p) from=t2 to=tend
+meas tran vmax_p max v(x1p) from=$&t2 to=$&tend
 let err = abs(vd - vfinal)
-meas tran tlast when err=3e-4 cross=last from=t2 to=tend
+meas tran tlast when err=3e-4 cross=last from=$&t2 to=$&tend
 let t_settle_us = (tlast - t2) * 1e6
+let p2_delay_ns = (tp2 - t2) * 1e9
+let dn_delay_ns = (tdn - tp2) * 1e9
+
+* static error of the step against c1 times the input, as a magnitude; step_v keeps the sign
 let step = vfinal - vbefore
 let dvin = 0.3 / $c1v
-let static_err_pct = 100 * (abs(step) / ($c1v * dvin) - 1)
+let static_err_pct = 100 * abs(abs(step) / ($c1v * dvin) - 1)
 echo "v_start = $&vstart v_before = $&vbefore v_final = $&vfinal vcm_end = $&vcm_end vmax_outp = $&vmax_p"
+echo "p2_delay_ns = $&p2_delay_ns"
+echo "dn_delay_ns = $&dn_delay_ns"
+echo "step_v = $&step"
 echo "t_settle_us = $&t_settle_us"
 echo "static_err_pct = $&static_err_pct"
 .endc

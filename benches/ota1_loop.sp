@@ -86,7 +86,7 @@ Bsvn svn vgn V = v(vcmo) - v(vcmi) - 0.15
 Bsvc svc 0 V = (v(outp) + v(outn))/2 - v(vcmo) + v(xint1.vbcm)
 Lsvc svc cmfb 1e15
 
-.nodeset v(outp)={0.753*vdd+0.15} v(outn)={0.753*vdd-0.15} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd}
+.nodeset v(outp)={0.723*vdd+0.15} v(outn)={0.723*vdd-0.15} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd}
 .nodeset v(cmc)=0.5 v(cmfb)=0.5
 
 .control
@@ -100,6 +100,9 @@ set vsupv = "$&vsup"
 * Both loops in each phase, each broken by a series source and measured once with voltage and once
 * with current injection. benches/loop_margin.py combines the two runs (Middlebrook) and finds the margins.
 * The sweep starts at 10 Hz because below it the CMFB output is held only by switch leakage here.
+* The differential runs also write the OTA output vo. Row ota1_gain holds dc_gain_db, the forward gain
+* |vo/vx| at 10 Hz with this load, which is the specification's OTA 1 DC gain and the gain the model takes.
+* The return ratio there is printed as loop_gain_db, lower by the feedback factor.
 foreach ph 1 2
   if $ph = 2
     alter vp1 dc = 0

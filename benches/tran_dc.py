@@ -82,14 +82,18 @@ def swings(data, vdd):
     return result
 
 
-def running_noise_db(bits, level):
-    """RMS error of a running sinc3 estimate (decimation ratio NOISE_RATIO, a 16 kHz band), in dB of the DAC level."""
+def running_noise_db(bits):
+    """RMS of a running sinc3 estimate (decimation ratio NOISE_RATIO, a 16 kHz band) about its own mean, in dB of
+    the DAC level.
+
+    The mean is taken out so that the DC error, which main_dc holds, is not counted as noise.
+    """
     boxcar = np.ones(NOISE_RATIO) / NOISE_RATIO
     response = np.convolve(np.convolve(boxcar, boxcar), boxcar)
     estimate = np.convolve(np.asarray(bits, dtype=float), response, mode="valid")
     if estimate.size < NOISE_RATIO:
         raise ValueError(f"{len(bits)} bits are too few for the noise figure")
-    return float(10 * np.log10(np.mean((estimate - level) ** 2) + 1e-30))
+    return float(10 * np.log10(np.mean((estimate - np.mean(estimate)) ** 2) + 1e-30))
 
 
 def noise_figures(data, vdd, level=INPUT):
@@ -98,8 +102,8 @@ def noise_figures(data, vdd, level=INPUT):
     window_edges(data, vdd)
     normalised = level / REFERENCE
     ideal = loop.second_order(np.full(len(bits), normalised))
-    record = running_noise_db(bits[-WINDOW:], normalised)
-    reference = running_noise_db(ideal[-WINDOW:], normalised)
+    record = running_noise_db(bits[-WINDOW:])
+    reference = running_noise_db(ideal[-WINDOW:])
     return record, reference
 
 

@@ -15,29 +15,43 @@ from measure import bitstream, settle, waveform
 TCLK = 1.953125e-6
 TSTART = 0.1e-6
 EDGE = TCLK + TSTART          # the second CLK rising edge
+FULL_SCALE = 0.5
 BIAS_TOLERANCE = 0.02
 CM_TOLERANCE = 0.020
 CLOCKS_AFTER_READY = 2
 READY_LIMIT = 10e-6
+RUN_CLOCKS = 14               # from PD falling; tran_dc's long records settle within 11 at every corner and sample
+CM_SETTLED = 0.002            # largest move of a common mode over the last two clocks of a run
+BIAS_SETTLED = 0.002          # and of the bias, as a fraction of its final value
 BIAS = "@m.xdut.xbias.xib1.msky130_fd_pr__nfet_01v8_lvt[id]"
-NODES = ["v(clk)", "v(ready)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", BIAS, "i(vdd)"]
+NODES = ["v(clk)", "v(ready)", "v(xdut.rst)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", BIAS,
+         "i(vdd)"]
+STAGES = (("x1", "v(xdut.x1p)", "v(xdut.x1n)"), ("x2", "v(xdut.x2p)", "v(xdut.x2n)"))
 
 
-def cases(vdd):
-    """PD falling just before and just after CLK rising, and two states of a long power-down."""
+def cases(vdd, mismatch=False):
+    """PD falling just before CLK rising, just after it with a full-scale input, and two states of a long power-down.
+
+    Each case is (PD falling, differential input, .ic lines). A mismatch sample leaves out before_clk, whose
+    READY comes a clock early and whose wake-up is the shortest at every corner: the mismatch moves the
+    preset error, which the other three cases carry.
+    """
     outputs = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n"]
     grounds = ["xdut.vg1p", "xdut.vg1n", "xdut.vg2p", "xdut.vg2n"]
-    return {
-        "before_clk": (EDGE - 20e-9, []),
-        "after_clk": (EDGE + 20e-9, []),
-        "long_high": (EDGE + 20e-9, [f".ic v({node})={vdd}" for node in outputs]),
-        "long_low": (EDGE + 20e-9, [f".ic v({node})=0" for node in outputs + grounds]),
+    chosen = {
+        "before_clk": (EDGE - 20e-9, 0.0, []),
+        "full_scale": (EDGE + 20e-9, FULL_SCALE, []),
+        "long_high": (EDGE + 20e-9, 0.0, [f".ic v({node})={vdd}" for node in outputs]),
+        "long_low": (EDGE + 20e-9, 0.0, [f".ic v({node})=0" for node in outputs + grounds]),
     }
+    if mismatch:
+        del chosen["before_clk"]
+    return chosen
 
 
 def stop_time(t_pd):
-    """End of a run: the final values are taken CLOCKS_AFTER_READY clocks after the latest READY allowed."""
-    return t_pd + READY_LIMIT + (CLOCKS_AFTER_READY + 1.5) * TCLK
+    """End of a run, RUN_CLOCKS clocks after PD falling."""
+    return t_pd + RUN_CLOCKS * TCLK
 
 
 def ready_time(data, vdd):
@@ -53,29 +67,75 @@ def wake_charge(data, t_pd, t_ready):
     return -waveform.integral(data["time"], data["i(vdd)"], t_pd, t_ready)
 
 
+def phase_ends(data, vdd, positive, negative):
+    """A stage's output common mode at the two kinds of phase end, as [(instants, samples), (instants, samples)].
+
+    The two kinds alternate and settle apart, so each is judged against its own final value.
+    """
+    common = (data[positive] + data[negative]) / 2
+    instants, samples = bitstream.phase_end_samples(data["time"], data["v(clk)"], vdd / 2, common)
+    return [(instants[kind::2], samples[kind::2]) for kind in (0, 1)]
+
+
+def check_settled(data, vdd):
+    """Raise ValueError unless the last two clocks move each common mode and the bias by less than allowed."""
+    for stage, positive, negative in STAGES:
+        for kind, (_, samples) in enumerate(phase_ends(data, vdd, positive, negative)):
+            last = samples[-CLOCKS_AFTER_READY - 1:]
+            if len(last) <= CLOCKS_AFTER_READY:
+                raise ValueError(f"{stage}: the record holds too few phase ends")
+            move = float(np.max(last) - np.min(last))
+            if move >= CM_SETTLED:
+                raise ValueError(f"{stage} common mode moved {move * 1e3:.2f} mV at phase end {kind} over the "
+                                 "last two clocks: the record ends before it settles")
+    time = data["time"]
+    edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
+    if len(edges) <= CLOCKS_AFTER_READY:
+        raise ValueError("the record holds too few clocks")
+    bias = np.interp(edges[-CLOCKS_AFTER_READY - 1:], time, data[BIAS])
+    final = abs(bias[-1])
+    if final == 0 or np.max(bias) - np.min(bias) >= BIAS_SETTLED * final:
+        raise ValueError("the bias moved over the last two clocks: the record ends before it settles")
+
+
 def wake_time(data, vdd, t_pd):
-    """Time from PD falling until the bias and both output common modes have settled, and until READY."""
+    """Time from PD falling until the bias and both output common modes have settled, and until READY.
+
+    The final values are those at the end of the record, which must have settled (check_settled) and must
+    hold CLOCKS_AFTER_READY clocks after READY.
+    """
     time = data["time"]
     t_ready = ready_time(data, vdd)
     clk_edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
-    after_ready = clk_edges[clk_edges >= t_ready]
-    if len(after_ready) <= CLOCKS_AFTER_READY:
+    if np.sum(clk_edges >= t_ready) <= CLOCKS_AFTER_READY:
         raise ValueError("record ends before the final values are taken")
-    t_final = after_ready[CLOCKS_AFTER_READY] - 5e-9
-    inside = time <= t_final
+    check_settled(data, vdd)
 
     bias = data[BIAS]
-    bias_final = np.interp(t_final, time, bias)
-    bias_tolerance = BIAS_TOLERANCE * abs(bias_final)
-    times = [settle.settle_time(time[inside], bias[inside], bias_final, bias_tolerance, t_pd)]
-
-    for positive, negative in (("v(xdut.x1p)", "v(xdut.x1n)"), ("v(xdut.x2p)", "v(xdut.x2n)")):
-        common = (data[positive] + data[negative]) / 2
-        instants, samples = bitstream.phase_end_samples(time, data["v(clk)"], vdd / 2, common)
-        keep = instants <= t_final
-        final = samples[keep][-1]
-        times.append(settle.settle_time(instants[keep], samples[keep], final, CM_TOLERANCE, t_pd))
+    bias_final = bias[-1]
+    times = [settle.settle_time(time, bias, bias_final, BIAS_TOLERANCE * abs(bias_final), t_pd)]
+    for _, positive, negative in STAGES:
+        for instants, samples in phase_ends(data, vdd, positive, negative):
+            times.append(settle.settle_time(instants, samples, samples[-1], CM_TOLERANCE, t_pd))
     return settle.worst(times), t_ready - t_pd
+
+
+def release_error(data, vdd):
+    """Largest distance of a stage's output common mode from its final value at the last phase end before RST falls."""
+    time = data["time"]
+    falls = bitstream.rising_crossings(time, -data["v(xdut.rst)"], -vdd / 2)
+    if falls.size == 0:
+        raise ValueError("RST never fell")
+    errors = []
+    for _, positive, negative in STAGES:
+        for instants, samples in phase_ends(data, vdd, positive, negative):
+            before = np.nonzero(instants <= falls[-1])[0]
+            if before.size:
+                errors.append((instants[before[-1]], abs(samples[before[-1]] - samples[-1])))
+    if not errors:
+        raise ValueError("no phase end before RST fell")
+    latest = max(instant for instant, _ in errors)
+    return max(error for instant, error in errors if instant == latest)
 
 
 def worst_figures(results, vdd):
@@ -97,9 +157,10 @@ def main():
     header, netlist, run_dir = spice.signoff_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {}
-    for name, (t_pd, initial) in cases(vdd).items():
+    release = []
+    for name, (t_pd, level, initial) in cases(vdd, bool(os.environ.get("SIGNOFF_SEED"))).items():
         deck = spice.compose(Path(__file__).with_suffix(".sp"), header, netlist,
-                             {"tpd": t_pd, "tstop": stop_time(t_pd)}, initial)
+                             {"tpd": t_pd, "tstop": stop_time(t_pd), "vin": level}, initial)
         spice.run(deck, run_dir / name, "wake")
         data = waveform.read_wrdata(run_dir / name / "wake.txt", NODES)
         wake, ready = wake_time(data, vdd, t_pd)
@@ -108,12 +169,15 @@ def main():
         print(f"t_wake_{name}_us = {wake * 1e6:.3f}")
         print(f"t_ready_{name}_us = {ready * 1e6:.3f}")
         print(f"wake_charge_{name}_nc = {charge * 1e9:.4f}")
+        release.append(release_error(data, vdd))
+        print(f"cm_err_rst_{name}_mv = {release[-1] * 1e3:.2f}")
 
     worst = worst_figures(results.values(), vdd)
     print(f"t_wake_us = {worst['t_wake_us']:.3f}")
     print(f"t_ready_us = {worst['t_ready_us']:.3f}")
     print(f"wake_charge_nc = {worst['wake_charge_nc']:.4f}")
     print(f"wake_energy_nj = {worst['wake_energy_nj']:.4f}")
+    print(f"cm_err_rst_mv = {max(release) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

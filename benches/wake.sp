@@ -1,7 +1,7 @@
 gardelta wake-up from power-down
 .include cells/gardelta.spice
 
-* tpd and the initial state change per case
+* tpd, vin and the initial state change per case
 .param vcm=0.9 vin=0 tclk=1.953125u tstart=0.1u tpd=2.0731u tstop=62u
 
 Vinp inp_s 0 {vcm + vin/2}
@@ -14,8 +14,8 @@ Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @m.xdut.xbias.xib1.msky130_fd_pr__nfet_01v8_lvt[id] i(vdd)
+save v(clk) v(ready) v(xdut.rst) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @m.xdut.xbias.xib1.msky130_fd_pr__nfet_01v8_lvt[id] i(vdd)
 run
-wrdata wake.txt v(clk) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @m.xdut.xbias.xib1.msky130_fd_pr__nfet_01v8_lvt[id] i(vdd)
+wrdata wake.txt v(clk) v(ready) v(xdut.rst) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @m.xdut.xbias.xib1.msky130_fd_pr__nfet_01v8_lvt[id] i(vdd)
 .endc
 .end

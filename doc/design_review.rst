@@ -54,7 +54,7 @@ run outside CI was made and its result is written here, and "open" where the cov
    * - L2
      - Fixed VCMO and VCMI levels lose the MOSCAP drive over temperature and supply.
      - high
-     - VCMO = 0.753 VDD and VCMI = 0.216 VDD from a ratio ladder.
+     - VCMO = 0.723 VDD and VCMI = 0.216 VDD from a ratio ladder (0.753 VDD until R17).
      - moscap_cv prints VCMO, VCMI and their difference at every corner
      - covered
    * - L3
@@ -68,8 +68,10 @@ run outside CI was made and its result is written here, and "open" where the cov
      - medium
      - gd_seq reset by PD or not BIASOK, preset enabled by RST and not PD, BS gated by READY.
      - Icarus reset test from unknown flops with PD low (make test), and pd entered from a running burst
-       with BS and READY held by rows review_l4_bs and review_l4_ready. The recorded full-circuit supply
-       ramp with PD low (doc/crossings.md) kept READY under 0.05 V until BIASOK at tt, ss_cold and ff_hot.
+       with BS and READY held by rows review_l4_bs and review_l4_ready. PD must be high until the supply
+       reaches 1.62 V: supply_ramp runs a 100 us ramp with CLK running under that rule and fails unless
+       READY rises after PD falls and the loop converts, and row review_l4_supply_ramp holds the supply at
+       READY's first rise at 1.62 V or more at ss_cold (R16).
      - covered
    * - L5
      - The virtual-ground common mode follows the input common mode, so the MOSCAP drive drops at 0.85 V.
@@ -90,7 +92,8 @@ run outside CI was made and its result is written here, and "open" where the cov
      - high
      - The preset acts from PD falling through a low-impedance path.
      - wake from the states of a long power-down (outputs at VDD, then at VSS with the virtual grounds at
-       VSS), cases long_high and long_low. The common-mode error at RST release is not printed.
+       VSS), cases long_high and long_low, with the common-mode error at RST release printed beside
+       each case (cm_err_rst_mv, R11).
      - covered
    * - B3
      - The noise budget was SNR, not SNDR.
@@ -195,3 +198,89 @@ shows the change. R10 came later, from the long runs made to cut CI's CPU time.
      - rows review_decisions and review_decisions_held (every corner), their _mismatch rows (three
        samples) and _sine rows (tt); tests/test_decisions.py. On the Gear runs with the 16 ns comb the
        count was 67 at ss_cold and 174 at ss_hot.
+
+
+Repairs at the crossings and with mismatch
+------------------------------------------
+
+A third review read CI's own waveforms, the crossings and the mismatch records. It found figures judged
+against values that had not settled or were not representative, rows left unmet at the crossings, and a
+bench with ideal phases. As above, a bench's cover is a case that fails on the code it replaced, and a
+circuit's is the figure that shows the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Cover
+   * - R11
+     - wake took its final values 5 ns before the third CLK edge after READY and judged both kinds of
+       phase end against one sample, while tran_dc's longer records showed the common modes still moving
+       there. A preset error decaying by 0.7 a clock, the CMFB's own ratio, read 0.39 us when it settles
+       past 10 us. Every case ran with 0 V of input, and the common-mode error at RST release was not
+       printed.
+     - wake runs 14 clocks from PD falling and fails unless the last two clocks move each common mode by
+       under 2 mV and the bias by under 0.2%. Each kind of phase end is judged against its own last value.
+       Case after_clk now runs with a +0.5 V input (full_scale), and every case prints cm_err_rst_mv.
+     - tests/test_benches.py: a 0.15 V tail shrinking by 0.7 a clock with READY at 9.75 us must read
+       past 10 us (about 6 clocks, 11.7 us), where the old code read 8.68 us. A 0.4 V tail cut at the
+       run's length and a bias still rising must fail, and phase ends settling 30 mV apart must read the
+       tail's own time.
+   * - R12
+     - tran_dc's three mismatch samples gave DC errors of up to 1.15% of full scale, which no row held.
+     - Row main_dc_mismatch (at most 1%, three samples). The source was found by turning the mismatch
+       on one block at a time (scripts/mismatch_split.py, doc/failures.md).
+     - main_dc_mismatch, listed unmet in signoff/pending with its figure. In sample 3 OTA 1 alone gives
+       the whole loop offset (5.62 mV: folding sinks 3.58, top sources 1.24, input pair 0.87 mV) and every
+       other block together none. offset_ota1 draws another OTA 1 for the same seed, listed in
+       signoff/pending.
+   * - R13
+     - tran_dc's noise_db counted the DC error as noise: mismatch sample 3 read 13 dB over the ideal
+       loop.
+     - The running sinc3 estimate is taken about its own mean.
+     - tests/test_benches.py: records converting 0.31 V and -0.3 V where the bench fed 0.3 V must read the
+       ideal loop's noise within 1.5 dB (the old code read over 40 dB more for -0.3 V), and a 64-clock
+       square wave must give its known ripple.
+   * - R14
+     - int1_step drove its switches from ideal PULSE phases with a 40 ns P2D delay, while gd_clkgen's DN
+       rises 62 to 126 ns after P2 at the corners, so no clock-generator fault could move int1_settle.
+     - The phases come from gd_clkgen (CLK through 1 kOhm), the phase-2 plates switch on DN, and settling
+       counts from CLK falling at the pin. static_err_pct is printed as a magnitude, with step_v beside it.
+     - int1_settle at 0.256 to 0.474 us over the corners (0.219 to 0.359 us before). gd_clkgen's P2D
+       pull-down drawn four times as long gave 0.805 us at ss_cold, which fails int1_settle (a copy of the
+       deck, not kept). Row review_b4_static holds the static error at 2%.
+   * - R15
+     - ota1_loop's dc_gain_db is OTA 1's forward gain with its load, while the phase-2 loop gain, which
+       the row's text names, is lower (55.3 against 57.1 dB at ss_hot).
+     - loop_margin.py prints both, dc_gain_db (forward, the specification's OTA 1 DC gain and the one the
+       model takes) and loop_gain_db, and the bench says which one the row holds.
+     - tests/test_loop_gain.py on a two-pole loop whose forward gain is twice its loop gain; the old
+       script printed no loop gain.
+   * - R16
+     - The run detector has no supply threshold: in a 100 us ramp with PD low and CLK running READY rises
+       at 0.47 V (ff_hot) to 0.95 V (ss_cold) of supply.
+     - PD must be high until the supply reaches 1.62 V (pin table). supply_ramp runs the 100 us ramp with
+       CLK running, with PD low (for comparison) and under the rule.
+     - Row review_l4_supply_ramp at ss_cold: under the rule READY first rises at 1.62 V, 9.5 us after PD
+       falls, and the loop converts. The PD-low case fails the same checks.
+   * - R17
+     - VCMO at 0.753 VDD left OTA 1's PMOS output stack 0.40 V at 1.62 V, and at ff and 105 C its output
+       cascode left saturation at VCMO + 0.15 V: 48.8 dB of gain, and 48.5 dB for OTA 2.
+     - gd_bias's main ladder at 18:33:14 (VCMO = 47/65 VDD = 0.723 VDD, VCMI unchanged). The benches that
+       stand in for VCMO follow it.
+     - crossing_ota1_gain 59.9 dB and the new row crossing_ota2_gain 58.4 dB at ff, 105 C, 1.62 V (block
+       runs made with the change); review_l5_overdrive stays at 0.22 V.
+   * - R18
+     - review_bootsw_stress: 2.002 V at ff_hot and up to 2.053 V at the 1.98 V crossings.
+     - A protective NMOS with its gate at VDD between XG and Xxd1 was tried and gave 2.008 to 2.010 V at
+       ff_hot, so it was not kept (doc/failures.md).
+     - review_bootsw_stress, unmet in signoff/pending with 2.002 V; make crossings runs bootsw_stress at the
+       1.98 V crossings.
+   * - R19
+     - gd_ota's comments stated a lower cascode threshold, outputs saturated at VCMO + 0.15 V at ff, 105 C,
+       1.62 V, sinks near 0.2 V and gm/Id near 20.
+     - The comments give the figures of ota1_sat and ota1_loop at the locked corners and the crossings.
+     - Read against those runs.

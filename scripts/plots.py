@@ -58,8 +58,8 @@ def sine_plot(run, output):
 
 
 def wake_plot(run, output):
-    """Output common modes and bias current of the wake case with PD falling just after CLK rising."""
-    data = waveform.read_wrdata(run / "after_clk" / "wake.txt", wake.NODES)
+    """Output common modes and bias current of the wake case with PD falling just after CLK rising, full-scale input."""
+    data = waveform.read_wrdata(run / "full_scale" / "wake.txt", wake.NODES)
     time = (data["time"] - (wake.EDGE + 20e-9)) * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
     for name, label in (("x1", "OTA 1"), ("x2", "OTA 2")):
@@ -71,8 +71,8 @@ def wake_plot(run, output):
     bottom.set_ylabel("IB1 (uA)")
     bottom.set_xlabel("time from PD falling (us)")
     for axis in (top, bottom):
-        axis.set_xlim(-1, 30)
-    figure.suptitle("wake at tt, PD falling 20 ns after CLK rising, gd_int1 extracted, the rest schematic", fontsize=10)
+        axis.set_xlim(-1, wake.RUN_CLOCKS * wake.TCLK * 1e6)
+    figure.suptitle("wake at tt, PD falling 20 ns after CLK rising, +0.5 V input, gd_int1 extracted, the rest schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -121,11 +121,22 @@ def test_noise_of_a_first_order_loop_is_higher():
     assert record - reference > 3
 
 
-def test_noise_of_a_wrong_input_is_higher():
-    # the record converts -0.3 V where the bench fed +0.3 V
-    bits = second_order(np.full(300, -tran_dc.INPUT / tran_dc.REFERENCE))
-    record, reference = tran_dc.noise_figures(clocked_record(bits, ready_clock=20), VDD)
-    assert record - reference > 40
+def test_noise_leaves_out_the_dc_error():
+    # the record converts 0.31 V and -0.3 V where the bench fed +0.3 V: its own mean is taken out
+    for level in (0.31, -0.3):
+        bits = second_order(np.full(300, level / tran_dc.REFERENCE))
+        record, reference = tran_dc.noise_figures(clocked_record(bits, ready_clock=20), VDD)
+        assert abs(record - reference) < 1.5
+
+
+def test_noise_of_a_known_ripple():
+    # a sinc3 estimate of 16 clocks leaves a 64-clock square wave of +-1 as a ripple of known power
+    bits = np.tile(np.repeat([1, -1], 32), 8)
+    boxcar = np.ones(16) / 16
+    estimate = np.convolve(np.convolve(np.convolve(bits.astype(float), boxcar), boxcar), boxcar)[45:-45]
+    expected = 10 * np.log10(np.mean((estimate - estimate.mean()) ** 2))
+    assert tran_dc.running_noise_db(bits) == pytest.approx(expected, abs=0.01)
+    assert tran_dc.running_noise_db(0.5 * bits) == pytest.approx(expected - 6.02, abs=0.01)
 
 
 # tran_sine
@@ -160,21 +171,41 @@ def test_sine_without_ready_fails():
 
 # wake
 
-def wake_record(bias_tau, cm_tau, ready_time, t_pd, clocks=40):
-    """Bias current and output common modes settling exponentially from PD falling."""
+def wake_record(bias_tau, cm_tau, ready_time, t_pd, clocks=40, rst_time=None):
+    """Bias current and output common modes settling exponentially from PD falling; RST falls a clock before READY."""
     time = np.linspace(0, clocks * TCLK, clocks * POINTS + 1)
     after = np.clip(time - t_pd, 0, None)
     phase = ((time - wake.TSTART) / TCLK) % 1
+    rst_time = ready_time - TCLK if rst_time is None else rst_time
     data = {
         "time": time,
         "v(clk)": np.where(phase < 0.5, VDD, 0.0),
         "v(ready)": np.where(time >= ready_time, VDD, 0.0),
+        "v(xdut.rst)": np.where(time >= rst_time, 0.0, VDD),
         wake.BIAS: 3e-6 * (1 - np.exp(-after / bias_tau)) * (time > t_pd),
     }
     common = 1.3 + 0.2 * np.exp(-after / cm_tau)
     for side in ("x1p", "x1n", "x2p", "x2n"):
         data[f"v(xdut.{side})"] = common
     return data
+
+
+def with_common_mode(data, common):
+    """The same record with every output at the given common mode."""
+    for side in ("x1p", "x1n", "x2p", "x2n"):
+        data[f"v(xdut.{side})"] = common
+    return data
+
+
+def geometric_tail(data, t_pd, error, ratio, offsets=(0.0, 0.0)):
+    """A common mode whose error shrinks by ratio each clock from PD falling, stepping a quarter clock later.
+
+    offsets are added in the high and in the low half of each clock, as the two kinds of phase end settle apart.
+    """
+    time = data["time"]
+    clocks = np.floor(np.clip(time - t_pd - TCLK / 4, 0, None) / TCLK)
+    high = data["v(clk)"] > VDD / 2
+    return 1.3 + error * ratio ** clocks + np.where(high, offsets[0], offsets[1])
 
 
 def test_wake_time_of_slow_bias():
@@ -194,6 +225,44 @@ def test_wake_time_of_slow_common_mode():
     assert settled > 3e-6
 
 
+def test_wake_time_of_a_geometric_tail_past_10_us():
+    # 0.15 V shrinking by 0.7 a clock, the CMFB's own ratio, is inside 20 mV after 6 clocks, 11.7 us; with READY
+    # at 9.75 us, final values taken two clocks after READY would read it settled within 10 us
+    t_pd = wake.EDGE + 20e-9
+    data = wake_record(0.1e-6, 0.1e-6, ready_time=t_pd + 9.75e-6, t_pd=t_pd, clocks=40)
+    data = with_common_mode(data, geometric_tail(data, t_pd, 0.15, 0.7))
+    settled, _ = wake.wake_time(data, VDD, t_pd)
+    assert settled > 10e-6
+    assert settled == pytest.approx(6 * TCLK, abs=TCLK)
+
+
+def test_wake_time_of_a_tail_still_moving_at_the_end_fails():
+    # the same tail cut at the run's length moves 2.8 mV over its last two clocks
+    t_pd = wake.EDGE + 20e-9
+    clocks = int(np.ceil(wake.stop_time(t_pd) / TCLK))
+    data = wake_record(0.1e-6, 0.1e-6, ready_time=12e-6, t_pd=t_pd, clocks=clocks)
+    data = with_common_mode(data, geometric_tail(data, t_pd, 0.4, 0.7))
+    with pytest.raises(ValueError, match="settles"):
+        wake.wake_time(data, VDD, t_pd)
+
+
+def test_wake_time_of_a_bias_still_moving_at_the_end_fails():
+    t_pd = wake.EDGE + 20e-9
+    data = wake_record(bias_tau=20e-6, cm_tau=0.1e-6, ready_time=12e-6, t_pd=t_pd)
+    with pytest.raises(ValueError, match="bias"):
+        wake.wake_time(data, VDD, t_pd)
+
+
+def test_wake_time_judges_each_phase_end_against_its_own_final_value():
+    # the two kinds of phase end settle 30 mV apart; each is inside 20 mV of its own final value after 9 clocks
+    t_pd = wake.EDGE + 20e-9
+    data = wake_record(0.1e-6, 0.1e-6, ready_time=12e-6, t_pd=t_pd)
+    for offsets in ((0.015, -0.015), (-0.015, 0.015)):
+        data = with_common_mode(data, geometric_tail(data, t_pd, 0.4, 0.7, offsets))
+        settled, _ = wake.wake_time(data, VDD, t_pd)
+        assert settled == pytest.approx(9 * TCLK, abs=TCLK)
+
+
 def test_wake_without_ready_fails():
     t_pd = wake.EDGE + 20e-9
     with pytest.raises(ValueError, match="READY"):
@@ -209,7 +278,7 @@ def test_wake_record_too_short_fails():
 
 
 def test_wake_record_to_the_stop_time_holds_the_latest_ready():
-    # a run ends at stop_time, which must leave the final clocks after READY at its 10 us limit, and no more
+    # a run ends at stop_time, which must leave CLOCKS_AFTER_READY clocks after READY at its 10 us limit
     t_pd = wake.EDGE + 20e-9
     clocks = int(np.ceil(wake.stop_time(t_pd) / TCLK))
     data = wake_record(0.1e-6, 0.1e-6, ready_time=t_pd + wake.READY_LIMIT, t_pd=t_pd, clocks=clocks)
@@ -217,10 +286,28 @@ def test_wake_record_to_the_stop_time_holds_the_latest_ready():
     data = {name: values[inside] for name, values in data.items()}
     _, ready = wake.wake_time(data, VDD, t_pd)
     assert ready == pytest.approx(wake.READY_LIMIT, abs=TCLK / POINTS)
-    late = wake_record(0.1e-6, 0.1e-6, ready_time=t_pd + wake.READY_LIMIT + TCLK, t_pd=t_pd, clocks=clocks)
+    late = wake_record(0.1e-6, 0.1e-6, ready_time=wake.stop_time(t_pd) - TCLK, t_pd=t_pd, clocks=clocks)
     late = {name: values[inside] for name, values in late.items()}
     with pytest.raises(ValueError, match="record"):
         wake.wake_time(late, VDD, t_pd)
+
+
+def test_release_error_of_a_known_tail():
+    # RST falls 5 clocks after PD falling: the phase end before it is 0.4 * 0.7^4 from the final value
+    t_pd = wake.EDGE + 20e-9
+    data = wake_record(0.1e-6, 0.1e-6, ready_time=12e-6, t_pd=t_pd, rst_time=t_pd + 5 * TCLK - 10e-9)
+    data = with_common_mode(data, geometric_tail(data, t_pd, 0.4, 0.7))
+    assert wake.release_error(data, VDD) == pytest.approx(0.4 * 0.7 ** 4, rel=0.01)
+    below = with_common_mode(dict(data), 2.6 - data["v(xdut.x1p)"])
+    assert wake.release_error(below, VDD) == pytest.approx(0.4 * 0.7 ** 4, rel=0.01)
+
+
+def test_release_error_without_rst_falling_fails():
+    t_pd = wake.EDGE + 20e-9
+    data = wake_record(0.1e-6, 0.1e-6, ready_time=12e-6, t_pd=t_pd)
+    data["v(xdut.rst)"] = np.full(data["time"].shape, VDD)
+    with pytest.raises(ValueError, match="RST"):
+        wake.release_error(data, VDD)
 
 
 def with_supply(data, t_pd, t_ready, before, during, after):
@@ -275,3 +362,11 @@ def test_wake_worst_of_unequal_cases_in_both_orders():
 def test_wake_worst_without_cases_fails():
     with pytest.raises(ValueError, match="cases"):
         wake.worst_figures([], VDD)
+
+
+def test_wake_cases_hold_a_full_scale_input():
+    for mismatch in (False, True):
+        chosen = wake.cases(VDD, mismatch)
+        assert max(level for _, level, _ in chosen.values()) == pytest.approx(wake.FULL_SCALE)
+        assert ("before_clk" in chosen) != mismatch
+        assert len(chosen) == 4 - mismatch

@@ -6,8 +6,8 @@ band at a 512 kHz clock (OSR 128) into a one-bit stream, and is powered down bet
 
 The integrating capacitors are nfet_01v8_lvt MOSCAPs. The sampling capacitors shift the signal from the
 0.9 V input common mode down to the OTA input common mode VCMI (0.216 VDD, about 0.39 V at 1.8 V), while the
-OTA outputs sit at VCMO (0.753 VDD, about 1.36 V). Every MOSCAP has its gate on an OTA output and its source,
-drain and p-well on a virtual ground, so it sees about 0.54 VDD of gate drive and stays in strong inversion.
+OTA outputs sit at VCMO (0.723 VDD, about 1.30 V). Every MOSCAP has its gate on an OTA output and its source,
+drain and p-well on a virtual ground, so it sees about 0.51 VDD of gate drive and stays in strong inversion.
 The fully differential structure cancels that DC drive. A feedforward (CIFF) loop keeps the integrator
 swings small, which keeps the MOSCAP capacitance flat.
 
@@ -196,7 +196,7 @@ as crossing_supply_ramp, and PD must be held high until the supply is inside its
 | INP, INN | analog input | differential input, ±0.5 V full scale, common mode 0.9 V ± 50 mV |
 | VREFP, VREFN | analog input | 1.2125 V and 0.5875 V, driven through up to 1 kOhm |
 | CLK | digital input | 512 kHz; CLK high is phase 1. It may keep running in power-down |
-| PD | digital input | high: power-down, no static current, every switch open; held high until VDD is inside its range |
+| PD | digital input | high: power-down, no static current, every switch open; must be held high until VDD has reached 1.62 V |
 | BS | digital output | the bit stream, valid on CLK rising, low until READY |
 | READY | digital output | high once the integrators have been preset and released |
 

@@ -4,8 +4,8 @@ gardelta is a second-order, one-bit, fully differential switched-capacitor delta
 SKY130 for the battery voltage and current monitor of a power-management chip. It converts a 10 Hz to 2 kHz
 band at a 512 kHz clock (OSR 128) into a bit stream, and is powered down between bursts of conversions. Its
 integrating capacitors are nfet_01v8_lvt MOSCAPs. The sampling capacitors shift the signal from the 0.9 V
-input common mode down to the OTA input common mode (0.216 VDD), while the OTA outputs sit at 0.753 VDD, so
-every MOSCAP sees about 0.54 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
+input common mode down to the OTA input common mode (0.216 VDD), while the OTA outputs sit at 0.723 VDD, so
+every MOSCAP sees about 0.51 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
 the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat within 3.2%.
 
 The figures below come from the clean-clone sign-off run of commit 676773f (.ci/run, 2026-12-24) and say
@@ -40,7 +40,7 @@ no periodic noise analysis.
 | INP, INN | analog input | differential input, ±0.5 V full scale, common mode 0.9 V ± 50 mV |
 | VREFP, VREFN | analog input | 1.2125 V and 0.5875 V, driven through up to 1 kOhm |
 | CLK | digital input | 512 kHz, CLK high is phase 1; it may keep running in power-down |
-| PD | digital input | high: power-down, no static current, every switch open; held high until VDD is inside its range |
+| PD | digital input | high: power-down, no static current, every switch open; must be held high until VDD has reached 1.62 V |
 | BS | digital output | the bit stream, valid on CLK rising, low until READY |
 | READY | digital output | high once the integrators have been preset and released |
 
@@ -55,10 +55,11 @@ no periodic noise analysis.
 | references | VREFP 1.2125 V, VREFN 0.5875 V |
 | loads | 20 fF on BS and on READY |
 
-Hold PD high until the supply is inside its range. The bias block's run detector has no supply threshold:
-in bias_start's 1 ms supply ramp to 1.62 V with PD low BIASOK rises 0.5 ms into the ramp, near half the
-supply, and in a 10 us ramp with PD low at ss, -40 C, the sequencer left reset at 0.89 V without all of its
-flops cleared and raised READY before the preset was released (doc/crossings.md).
+Hold PD high until the supply has reached 1.62 V. The bias block's run detector has no supply threshold,
+so with PD low the macro wakes on a rising supply long before it is in range: in supply_ramp's 100 us ramp
+with CLK running READY first rises at a supply of 0.95 V at ss_cold (0.71 V at tt and 0.47 V at ff_hot in
+the runs of that bench made while it was written). With PD held high until 1.62 V, READY rises after PD
+falls, at 1.62 V, and the loop converts (row review_l4_supply_ramp at ss_cold).
 
 A conversion of a DC input takes the mean of the bit stream times VREFP - VREFN: a sinc2 mean over 256 clocks
 gives the DC rows below, and sinc3 decimation gives the sine figures.

@@ -188,3 +188,35 @@ went on to 0.67 pF, with Ca1 at 263 fF and Ca2 at 740 fF. The model then gave at
 (signoff sim model_sndr at the four corners, schematic blocks with gd_int1 extracted). Without the
 comparator's noise estimate the same sweep gives 0.075 and 0.062 V: the passive summer divides its input by
 the sum of its capacitors, about 75 times a0, so the comparator's noise dithers the loop.
+
+## Wake-up judged against values that had not settled
+
+wake took its final values 5 ns before the third CLK edge after READY and judged both kinds of phase end
+against one sample. tran_dc's 268-clock records, which start at the same PD falling edge, showed the output
+common modes still moving after that instant (by 1 mV at tt and up to 5 mV in a mismatch sample) and the two
+kinds of phase end settling about 7 mV apart, so a slow tail could be read as settled. wake now runs 14
+clocks from PD falling, fails unless the last two clocks move each common mode by under 2 mV and the bias by
+under 0.2%, and judges each kind of phase end against its own last value. In those records the common modes
+meet that test by the 11th clock at every corner and sample. One case now starts with a full-scale input.
+
+## Bootstrap switch: a protective device on the top-plate switch's gate
+
+A fourth attempt at review_bootsw_stress put an NMOS with its gate at VDD, in the bottom-plate p-well, between
+XG and the pull-down Xxd1, so that Xxd1's drain stays near VDD - Vtn. P1D's rising edge then couples into the
+node between the two, which floats while the switch is off: it reached 1.95 V at ff_hot with both devices at
+w = 2 um and 1.79 V at w = 1 um, and the largest voltage across a device pair at ff_hot was 2.008 to 2.010 V,
+against 2.002 V without it. The change was not kept, and the row stays unmet with 2.002 V.
+
+## DC error of 1.15% in mismatch sample 3
+
+tran_dc's sample 3 read a 5.62 mV loop offset at int1 while offset_ota1 gave 1.07 mV for the same seed.
+scripts/mismatch_split.py reran the sample with the mismatch on in one device group at a time: OTA 1's own
+devices gave -5.62 mV and every other group together gave 0 (the switches and the clock generator each moved
+one bit of the 256-clock window). The kit draws its mismatch in instance order, so offset_ota1, with fewer
+devices ahead of Xint1, draws another OTA. With gardelta's devices placed ahead of Xint1 it reproduces the loop
+offsets of all three samples within 0.002 mV. OTA 1 runs in weak inversion, and its NMOS folding sinks carry
+twice the input pair's current, so their threshold mismatch reaches the input multiplied by 2.1. Over 100
+seeds of that bench sigma is 2.63 mV (input pair 1.80, sinks 1.64, top sources 0.70 mV) and 8 of 100 exceed
+5 mV. Four times the area on every OTA 1 device, emulated with a mismatch factor of 0.5, gives 1.31 mV and
+-0.60% in sample 3; offset cancellation in int1 would remove all three parts. OTA 1 is drawn, so the resize
+goes with the drawn core's next revision.
