@@ -51,7 +51,8 @@ meas dc ron_nlvt2_kohm max r
 let ron_nlvt_kohm = max(ron_nlvt1_kohm, ron_nlvt2_kohm)
 echo ron_nlvt_kohm = $&ron_nlvt_kohm
 
-dc va 1.1 1.5 0.01
+* VCMO - 0.15 V is 1.07 V at a 1.62 V supply
+dc va 1.0 1.5 0.01
 let r = 10m/abs(i(vpl))/1000
 meas dc ron_plvt_kohm max r
 let r = 10m/abs(i(vcp))/1000

@@ -55,10 +55,14 @@ def stop_time(t_pd):
 
 
 def ready_time(data, vdd):
-    """First rise of READY through half the supply."""
+    """First rise of READY through half the supply; READY must stay high from then to the end of the record."""
     ready_edges = bitstream.rising_crossings(data["time"], data["v(ready)"], vdd / 2)
     if len(ready_edges) == 0:
         raise ValueError("READY never rose")
+    falls = bitstream.rising_crossings(data["time"], -data["v(ready)"], -vdd / 2)
+    falls = falls[falls > ready_edges[0]]
+    if falls.size:
+        raise ValueError(f"READY fell at {falls[0] * 1e6:.3f} us after rising with PD low")
     return ready_edges[0]
 
 
@@ -158,12 +162,17 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {}
     release = []
+    failed = []
     for name, (t_pd, level, initial) in cases(vdd, bool(os.environ.get("SIGNOFF_SEED"))).items():
         deck = spice.compose(Path(__file__).with_suffix(".sp"), header, netlist,
                              {"tpd": t_pd, "tstop": stop_time(t_pd), "vin": level}, initial)
         spice.run(deck, run_dir / name, "wake")
         data = waveform.read_wrdata(run_dir / name / "wake.txt", NODES)
-        wake, ready = wake_time(data, vdd, t_pd)
+        try:
+            wake, ready = wake_time(data, vdd, t_pd)
+        except ValueError as error:
+            failed.append(f"{name}: {error}")
+            continue
         charge = wake_charge(data, t_pd, t_pd + ready)
         results[name] = (wake, ready, charge)
         print(f"t_wake_{name}_us = {wake * 1e6:.3f}")
@@ -172,13 +181,18 @@ def main():
         release.append(release_error(data, vdd))
         print(f"cm_err_rst_{name}_mv = {release[-1] * 1e3:.2f}")
 
+    # every case runs, so that one failure leaves the others' figures in the log
+    if failed:
+        print("\n".join(failed), file=sys.stderr)
+        return 1
     worst = worst_figures(results.values(), vdd)
     print(f"t_wake_us = {worst['t_wake_us']:.3f}")
     print(f"t_ready_us = {worst['t_ready_us']:.3f}")
     print(f"wake_charge_nc = {worst['wake_charge_nc']:.4f}")
     print(f"wake_energy_nj = {worst['wake_energy_nj']:.4f}")
     print(f"cm_err_rst_mv = {max(release) * 1e3:.2f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -54,7 +54,7 @@ run outside CI was made and its result is written here, and "open" where the cov
    * - L2
      - Fixed VCMO and VCMI levels lose the MOSCAP drive over temperature and supply.
      - high
-     - VCMO = 0.723 VDD and VCMI = 0.216 VDD from a ratio ladder (0.753 VDD until R17).
+     - VCMO = 0.753 VDD and VCMI = 0.216 VDD from a ratio ladder.
      - moscap_cv prints VCMO, VCMI and their difference at every corner
      - covered
    * - L3
@@ -224,7 +224,8 @@ circuit's is the figure that shows the change.
        printed.
      - wake runs 14 clocks from PD falling and fails unless the last two clocks move each common mode by
        under 2 mV and the bias by under 0.2%. Each kind of phase end is judged against its own last value.
-       Case after_clk now runs with a +0.5 V input (full_scale), and every case prints cm_err_rst_mv.
+       Case after_clk now runs with a +0.5 V input (full_scale), every case prints cm_err_rst_mv, and a
+       case fails if READY falls again after rising.
      - tests/test_benches.py: a 0.15 V tail shrinking by 0.7 a clock with READY at 9.75 us must read
        past 10 us (about 6 clocks, 11.7 us), where the old code read 8.68 us. A 0.4 V tail cut at the
        run's length and a bias still rising must fail, and phase ends settling 30 mV apart must read the
@@ -267,12 +268,12 @@ circuit's is the figure that shows the change.
      - Row review_l4_supply_ramp at ss_cold: under the rule READY first rises at 1.62 V, 9.5 us after PD
        falls, and the loop converts. The PD-low case fails the same checks.
    * - R17
-     - VCMO at 0.753 VDD left OTA 1's PMOS output stack 0.40 V at 1.62 V, and at ff and 105 C its output
-       cascode left saturation at VCMO + 0.15 V: 48.8 dB of gain, and 48.5 dB for OTA 2.
-     - gd_bias's main ladder at 18:33:14 (VCMO = 47/65 VDD = 0.723 VDD, VCMI unchanged). The benches that
-       stand in for VCMO follow it.
-     - crossing_ota1_gain 59.9 dB and the new row crossing_ota2_gain 58.4 dB at ff, 105 C, 1.62 V (block
-       runs made with the change); review_l5_overdrive stays at 0.22 V.
+     - VCMO at 0.753 VDD leaves OTA 1's PMOS output stack 0.40 V at 1.62 V, and at ff and 105 C an output
+       at VCMO + 0.15 V leaves its cascode 3.5 mV above Vdsat: 48.8 dB of gain, and 48.6 dB for OTA 2.
+     - The main ladder at 18:33:14 (VCMO = 0.723 VDD) gave 59.6 and 58.6 dB there in the block benches,
+       but in the whole-circuit wake run at ss_cold with a full-scale input the sequencer's flops all
+       returned to reset with PD and BIASOK steady, so the ladder was not kept (doc/failures.md).
+     - crossing_ota1_gain, unmet in signoff/pending with its attempts.
    * - R18
      - review_bootsw_stress: 2.002 V at ff_hot and up to 2.053 V at the 1.98 V crossings.
      - A protective NMOS with its gate at VDD between XG and Xxd1 was tried and gave 2.008 to 2.010 V at

@@ -269,6 +269,14 @@ def test_wake_without_ready_fails():
         wake.wake_time(wake_record(1e-6, 1e-6, ready_time=1, t_pd=t_pd), VDD, t_pd)
 
 
+def test_wake_with_ready_falling_again_fails():
+    t_pd = wake.EDGE + 20e-9
+    data = wake_record(0.1e-6, 0.1e-6, ready_time=12e-6, t_pd=t_pd)
+    data["v(ready)"] = np.where(data["time"] >= 60e-6, 0.0, data["v(ready)"])
+    with pytest.raises(ValueError, match="READY fell"):
+        wake.wake_time(data, VDD, t_pd)
+
+
 def test_wake_record_too_short_fails():
     t_pd = wake.EDGE + 20e-9
     with pytest.raises(ValueError, match="record"):

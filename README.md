@@ -6,8 +6,8 @@ band at a 512 kHz clock (OSR 128) into a one-bit stream, and is powered down bet
 
 The integrating capacitors are nfet_01v8_lvt MOSCAPs. The sampling capacitors shift the signal from the
 0.9 V input common mode down to the OTA input common mode VCMI (0.216 VDD, about 0.39 V at 1.8 V), while the
-OTA outputs sit at VCMO (0.723 VDD, about 1.30 V). Every MOSCAP has its gate on an OTA output and its source,
-drain and p-well on a virtual ground, so it sees about 0.51 VDD of gate drive and stays in strong inversion.
+OTA outputs sit at VCMO (0.753 VDD, about 1.36 V). Every MOSCAP has its gate on an OTA output and its source,
+drain and p-well on a virtual ground, so it sees about 0.54 VDD of gate drive and stays in strong inversion.
 The fully differential structure cancels that DC drive. A feedforward (CIFF) loop keeps the integrator
 swings small, which keeps the MOSCAP capacitance flat.
 

@@ -4,8 +4,8 @@ gardelta is a second-order, one-bit, fully differential switched-capacitor delta
 SKY130 for the battery voltage and current monitor of a power-management chip. It converts a 10 Hz to 2 kHz
 band at a 512 kHz clock (OSR 128) into a bit stream, and is powered down between bursts of conversions. Its
 integrating capacitors are nfet_01v8_lvt MOSCAPs. The sampling capacitors shift the signal from the 0.9 V
-input common mode down to the OTA input common mode (0.216 VDD), while the OTA outputs sit at 0.723 VDD, so
-every MOSCAP sees about 0.51 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
+input common mode down to the OTA input common mode (0.216 VDD), while the OTA outputs sit at 0.753 VDD, so
+every MOSCAP sees about 0.54 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
 the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat within 3.2%.
 
 The figures below come from the clean-clone sign-off run of commit 676773f (.ci/run, 2026-12-24) and say

@@ -220,3 +220,15 @@ seeds of that bench sigma is 2.63 mV (input pair 1.80, sinks 1.64, top sources 0
 5 mV. Four times the area on every OTA 1 device, emulated with a mismatch factor of 0.5, gives 1.31 mV and
 -0.60% in sample 3; offset cancellation in int1 would remove all three parts. OTA 1 is drawn, so the resize
 goes with the drawn core's next revision.
+
+## OTA gain at ff, 105 C and 1.62 V, and a sequencer reset in the wake run
+
+With VCMO at 0.753 VDD the PMOS output stack of each OTA keeps 0.40 V at 1.62 V, while the top device needs
+about 0.16 V and the cascode at least 0.14 V at 105 C, whatever the supply. An output at VCMO + 0.15 V then
+leaves its cascode 3.5 mV above Vdsat, and the gains fall to 48.8 dB (OTA 1) and 48.6 dB (OTA 2). The main
+ladder at 17:34:14 gave 55.3 dB, and at 18:33:14 (VCMO = 0.723 VDD) 59.6 and 58.6 dB there, with every block
+row met at the locked corners and the crossings. In the 14-clock wake run at ss_cold with that ladder, case
+full_scale, all five sequencer flops returned to reset 23.5 us after PD fell, 72 ns after a CLK edge and in
+one 1 ns time step, while PD, BIASOK and the flops' reset input stayed at their levels, and READY fell. With
+the 16:35:14 ladder the same case keeps READY high. The cause, a latch state lost in the simulation or a
+real disturbance, was not found, so the ladder was not kept and crossing_ota1_gain stays unmet.
