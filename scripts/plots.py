@@ -72,7 +72,7 @@ def wake_plot(run, output):
     bottom.set_xlabel("time from PD falling (us)")
     for axis in (top, bottom):
         axis.set_xlim(-1, wake.RUN_CLOCKS * wake.TCLK * 1e6)
-    figure.suptitle("wake at tt, PD falling 20 ns after CLK rising, +0.5 V input, gd_int1 extracted, the rest schematic", fontsize=10)
+    figure.suptitle("wake at tt, +0.5 V input, PD falling 20 ns after CLK rising, gd_int1 extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

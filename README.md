@@ -41,8 +41,8 @@ its worst figure, and the main curves.
 
 ## Results
 
-The table below comes from the sign-off run of .ci/run on a clean clone of commit 676773f on 2026-12-24, in
-which signoff/gardelta.toml ended SIGNOFF OPEN (61 of 63 spec items met, the other two listed in
+The table below comes from the sign-off run of .ci/run on a clean clone of commit bce35e2 on 2026-12-24, in
+which signoff/gardelta.toml ended SIGNOFF OPEN (63 of 66 spec items met, the other three listed in
 signoff/pending) and signoff/int1.toml ended SIGNOFF PASS, with all four planted faults caught. Every bench
 that contains the first integrator simulates its capacitance-only extraction (gd_int1 is drawn); every other
 block is its hand-written transistor netlist with junction areas and estimated wire loads, so signoff reports
@@ -62,13 +62,13 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | dc_agree_mismatch | ≤ 0.5 % |  |  |  |  | 0.0458 |
 | main_sine | ≥ 40 dB | 48.8 |  |  |  |  |
 | main_dc | ≤ 1.0 % | 0.0177 | 0.0128 | 0.0128 | 0.0024 |  |
-| wake_up | ≤ 10 us | 5.546 | 5.97 | 6.527 | 5.546 |  |
-| wake_up_mismatch | ≤ 10 us |  |  |  |  | 7.982 |
+| wake_up | ≤ 10 us | 5.723 | 6.213 | 8.123 | 5.74 |  |
+| wake_up_mismatch | ≤ 10 us |  |  |  |  | 8.192 |
 | i_active | ≤ 80 uA | 53.01 |  |  |  |  |
 | i_pd | ≤ 2 uA | 0.05966 | 0.04277 | 0.07528 | 1.44 |  |
 | ota1_gain | ≥ 55 dB | 69.33 | 68.63 | 57.09 | 65.7 |  |
 | ota1_pm | ≥ 60 deg | 86.84 | 87.8 | 88.1 | 85.78 |  |
-| int1_settle | ≤ 0.8 us | 0.2783 | 0.3588 | 0.3122 | 0.2192 |  |
+| int1_settle | ≤ 0.8 us | 0.3386 | 0.4737 | 0.4002 | 0.256 |  |
 | moscap_cv | ≤ 10 % | 1.953 | 2.656 | 3.198 | 1.572 |  |
 | moscap_overdrive | ≥ 0.1 V | 0.4393 | 0.2672 | 0.3887 | 0.6215 |  |
 | ota1_cm_pm | ≥ 45 deg | 83.2 | 82.26 | 84.71 | 83.37 |  |
@@ -83,11 +83,11 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_o1_tg | ≤ 50 kohm |  | 29.14 | 13.1 |  |  |
 | review_o1_boot | ≤ 50 kohm |  | 0.2661 | 0.3891 |  |  |
 | review_o1_nlvt | ≤ 50 kohm |  | 1.707 | 2.467 |  |  |
-| review_o1_plvt | ≤ 50 kohm |  | 2.553 | 2.696 |  |  |
+| review_o1_plvt | ≤ 50 kohm |  | 3.627 | 3.306 |  |  |
 | review_o1_vrefn | ≤ 50 kohm |  | 1.036 | 1.413 |  |  |
 | review_o1_vrefp | ≤ 50 kohm |  | 1.933 | 2.236 |  |  |
 | review_o1_cmfb_n | ≤ 50 kohm |  | 19.68 | 17.43 |  |  |
-| review_o1_cmfb_p | ≤ 50 kohm |  | 13.52 | 13.77 |  |  |
+| review_o1_cmfb_p | ≤ 50 kohm |  | 18.79 | 16.83 |  |  |
 | review_o2_decide | ≥ 1  | 1 | 1 | 1 | 1 |  |
 | review_o2_time | ≤ 20 ns | 0.861 | 2.02 | 1.24 | 0.59 |  |
 | review_o2_margin | ≥ 0 ns | 102.9 | 158.7 | 131.2 | 77.92 |  |
@@ -97,8 +97,10 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_l4_bs | ≤ 0.18 V | 3.501e-07 | 5.284e-09 | 3.417e-06 | 0.0001598 |  |
 | review_l4_ready | ≤ 0.18 V | 1.009e-05 | 1.339e-05 | 7.847e-06 | 9.641e-06 |  |
 | review_bias_ib1 | ≥ 2 uA | 3.191 | 2.223 | 3.028 | 4.465 |  |
+| review_b4_static | ≤ 2 % | 0.7333 | 0.7132 | 0.7581 | 0.8659 |  |
 | offset_ota1 | ≤ 5 mV |  |  |  |  | 1.932 |
 | offset_comp | ≤ 30 mV |  |  |  |  | 13.45 |
+| main_dc_mismatch | ≤ 1.0 % |  |  |  |  | 1.147 |
 | swing_x1 | ≤ 0.1 V | 0.0556 | 0.067 | 0.0684 | 0.0433 |  |
 | swing_x2 | ≤ 0.1 V | 0.0167 | 0.0221 | 0.024 | 0.0112 |  |
 | swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0565 |
@@ -111,6 +113,7 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_decisions_held_sine | ≤ 0  | 0 |  |  |  |  |
 | review_ready | ≤ 10 us | 9.747 | 9.748 | 9.747 | 9.747 |  |
 | review_ready_mismatch | ≤ 10 us |  |  |  |  | 9.747 |
+| review_l4_supply_ramp | ≥ 1.62 V |  | 1.62 |  |  |  |
 | review_bootsw_stress | ≤ 1.98 V |  |  |  | 2.002 |  |
 | crossing_ota1_gain | ≥ 55 dB |  |  |  | 48.84 |  |
 | review_l1_dc_x1 | ≤ 0.1 V | 0.0591 | 0.0891 | 0.0799 | 0.0495 |  |
@@ -121,15 +124,17 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_b3_snr | ≥ 74 dB | 78 | 78 | 77.61 | 77.34 |  |
 | review_b3_sdr | ≥ 74 dB | 89.81 | 88.46 | 87.48 | 93.48 |  |
 
-The two rows that miss are review_bootsw_stress (after three recorded attempts) and crossing_ota1_gain, a
-crossing of the supply and temperature ranges; sndr_stretch is a stretch row and gates nothing.
+The rows that miss are review_bootsw_stress and crossing_ota1_gain, a crossing of the supply and
+temperature ranges, each after its recorded attempts, and main_dc_mismatch in one mismatch sample;
+sndr_stretch is a stretch row and gates nothing.
 
 main_dc gives 0.0024 to 0.0177%: the noiseless loop produces nearly the same bit pattern for a 0.3 V input at
-every corner. The mismatch samples move it to 0.38 to 1.15%, where no row applies yet. Their error is OTA 1's
-offset in the loop: tran_dc reads it from the virtual grounds at the end of phase 2 (2.05 to 5.62 mV), and the
-model converts with it to within 0.046% of the transistors. The
-block bench offset_ota1 draws the mismatch of other devices and gives 0.07 to 1.93 mV, so its row does not
-hold the loop's offset; that finding stands in signoff/pending. The active current is 53.0 uA at tt (75.0 uA
+every corner. The mismatch samples move it to 0.38 to 1.15%, and row main_dc_mismatch holds them to 1%; sample
+3 misses. Their error is OTA 1's own offset: rerunning sample 3 with the mismatch on in one group of devices
+at a time (scripts/mismatch_split.py) gives the whole 5.62 mV loop offset to OTA 1, of which its NMOS folding
+sinks give 3.58 mV, and nothing to the other blocks (doc/failures.md). The block bench offset_ota1 draws
+another OTA 1 for the same seed, because the kit draws mismatch in instance order; that stands in
+signoff/pending. The active current is 53.0 uA at tt (75.0 uA
 at ff_hot, where no row applies). The review_decisions rows count, from READY on, comparator decisions
 against more than 30 mV of summer input and held decisions that change before the strobe falls; none did in
 any run.
@@ -142,9 +147,11 @@ were rescaled.
 
 ![wake at tt](doc/wake_tt.png)
 
-Wake-up at tt with PD falling 20 ns after CLK rising: the reset buffers hold both output common modes near
-VCMO from PD falling, the clock starts two clocks before RST falls, and the bias settles within 1 us
-(scripts/plots.py, same run).
+Wake-up at tt with PD falling 20 ns after CLK rising and a +0.5 V input (case full_scale): the reset
+buffers hold both output common modes near VCMO from PD falling, the clock starts two clocks before RST
+falls, and the bias settles within 1 us (scripts/plots.py, same run). wake runs 14 clocks from PD falling,
+fails unless the last two move each common mode by under 2 mV and the bias by under 0.2%, and judges each
+kind of phase end against its own last value.
 
 ## The drawn first integrator
 
@@ -181,12 +188,12 @@ only, and its leakage (picoamperes) is left out.
 The specification's ranges allow corners beyond the four locked ones. `make crossings` runs each block's
 shortest bench at ss, 1.62 V and -40 C with nominal passives; ff, 1.62 V and 105 C; ss, 1.62 V and -40 C with
 resistors and capacitors low; ff, 1.98 V and 105 C with them high; and ff, 1.98 V and -40 C. It also runs
-tran_dc at ss_cold with the input common mode at 0.85 and 0.95 V and with +-0.5 V of input, and the whole
-circuit through a 10 us supply ramp with PD low. doc/crossings.md records what each run printed. The crossing
-where a row failed (OTA 1's gain at ff, 105 C and 1.62 V) is kept as row crossing_ota1_gain and is listed as
-unmet. In the last run the supply ramp at ss_cold raised READY before the preset was released, because
-BIASOK came at 0.89 V of supply with the sequencer's flops not all cleared; it is listed in signoff/pending
-as crossing_supply_ramp, and PD must be held high until the supply is inside its range.
+tran_dc at ss_cold with the input common mode at 0.85 and 0.95 V and with +-0.5 V of input. doc/crossings.md
+records what each run printed. The crossing where a row failed (OTA 1's gain at ff, 105 C and 1.62 V) is
+kept as row crossing_ota1_gain and is listed as unmet. The run detector has no supply threshold, so PD must
+be held high until the supply has reached 1.62 V: supply_ramp, in CI at ss_cold, ramps the supply over
+100 us with CLK running, once with PD low, where READY rises at 0.95 V of supply, and once under that rule,
+where READY rises after PD falls at 1.62 V and the loop converts (row review_l4_supply_ramp).
 
 ## Pins
 
@@ -257,18 +264,17 @@ SKY130 PDK under `$PDK_ROOT`, and Python 3 with pip. Only a run whose last line 
 
 ## CPU budget
 
-A clean clone of commit 676773f ran `.ci/run` in 23.2 minutes on eight cores with 9,120 s of user time
-(2.53 core-hours), against 30 minutes and 2.8 core-hours. An hour before, commit 0565767, which differs from
-it in Cs1, Ca1, Ca2 and the comparator bench, took 18.3 minutes and 8,083 s (2.25 core-hours). Its tran_dc
-and tran_sine records have the same number of time points within 0.02%, and its block benches took the same
-seconds, while its whole-circuit runs took 22 to 27% less, so the machine's speed moved the time, as in the three
-clean clones before the model (commits 05e4450, 4effb71 and a656545: 21.5 to 27.1 minutes and 2.66 to 3.41
-core-hours). A clean clone of commit 1a34cf9, which differs from 676773f only in the docs, signoff/pending
-and the Makefile's install line, ran `.ci/run` held to two cores (`taskset -c 0,1`, with an empty HOME) in
-87.4 minutes with 10,301 s of user time (2.86 core-hours, over the 2.8), against 100 minutes; every figure of its
-results table equals the eight-core run's. Right after it, a clean clone of commit b4709a2 (the same circuits
-and benches) took 27.1 minutes and 12,263 s (3.41 core-hours) on eight cores with the same table, 19% more
-core time for the same work than on two cores. The line ci_time in signoff/pending keeps these figures.
+A clean clone of commit bce35e2 ran `.ci/run` held to six cores (`taskset -c 2-7`, with an empty HOME) in
+37.5 minutes with 11,004 s of user time (3.06 core-hours), ending OPEN for gardelta and PASS for int1, while
+the two-core run below held the other two cores. Held to two cores (`taskset -c 0,1`, with an empty HOME), a
+clean clone of commit 7a6b38e took 93.4 minutes with 10,788 s of user time (3.00 core-hours), against 100
+minutes. That commit has the benches and clock counts of bce35e2 but its VCMO ladder at 18:33:14, under
+which wake failed at ss_cold and stopped before that corner's last two cases (about 100 s of one core), so
+its verdict was FAIL. The run of bce35e2 itself was not repeated on two cores. Against commit 1a34cf9, which
+took 87.4 minutes and 10,301 s on two cores, wake now runs 14 clocks a case (1,531 s against 1,118 s),
+supply_ramp is new in CI (291 s at ss_cold), and int1_step carries gd_clkgen (148 s against 70 s). The
+core-hours exceed 2.8 on every run since the model, and the machine's speed moves them by up to 30% between
+runs of the same tree. The line ci_time in signoff/pending keeps these figures.
 
 A whole-circuit transient costs about 3 to 4 s of one core a clock while eight runs share the eight cores. The
 decks integrate with Gear at reltol = 1e-3 and a 5 ns maximum step, with 1 ns points for 50 ns after each CLK
@@ -279,26 +285,28 @@ the same. Longer steps or looser tolerances changed held comparator decisions in
 BSIM4 devices, 149 of them in the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a
 clock.
 
-Seconds of each bench in the eight-core run of commit 676773f, each run's wall time while eight runs shared the eight cores
-(close to its CPU time, since each ngspice run has one thread):
+Seconds of each bench in the six-core run of commit bce35e2, each run's wall time while six runs shared the six
+cores (close to its CPU time, since each ngspice run has one thread), from the times of the files in its run
+folders:
 
 | bench | clocks a run | runs | seconds, all runs | seconds, longest run |
 |---|---|---|---|---|
-| tran_dc | 268, and its model | 4 corners and 3 mismatch samples | 6,837 | 1,081 |
-| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,317 | 1,317 |
-| wake | 4 cases of about 10 | 4 corners and 5 mismatch samples | 1,118 | 165 |
-| pd | 26 | 4 corners | 273 | 80 |
-| comp_decide | 9 | 4 corners | 172 | 45 |
-| offset_comp | | 5 mismatch samples | 126 | 27 |
-| model_sndr | block benches and 153,000 model clocks | 4 corners | 74 | 20 |
-| int1_step | | 4 corners | 70 | 18 |
-| seq_flow | | once | 53 | 53 |
-| bias_start | | 4 corners, 3 cases | 40 | 4 |
-| bootsw_stress | 3 | ff_hot | 28 | 28 |
-| the other block benches and seq_bench | | | 23 | 3 |
-| total | | | 10,133 | |
+| tran_dc | 268, and its model | 4 corners and 3 mismatch samples | 6,673 | 1,066 |
+| wake | 4 cases of 15 (3 in a mismatch sample) | 4 corners and 5 mismatch samples | 1,531 | 203 |
+| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,212 | 1,212 |
+| pd | 26 | 4 corners | 298 | 81 |
+| supply_ramp | 115 us with PD low and 126 us under the rule, about 123 | ss_cold | 291 | 291 |
+| comp_decide | 9 | 4 corners | 257 | 69 |
+| offset_comp | | 5 mismatch samples | 193 | 44 |
+| int1_step | gd_clkgen's phases | 4 corners | 148 | 41 |
+| model_sndr | block benches and 153,000 model clocks | 4 corners | 90 | 24 |
+| seq_flow | | once | 75 | 75 |
+| bias_start | | 4 corners, 3 cases | 57 | 7 |
+| bootsw_stress | 3 | ff_hot | 48 | 48 |
+| the other block benches and seq_bench | | | 40 | 4 |
+| total | | | 10,913 | |
 
-The rest of the user time is the build, `make test`, the layout checks and the planted faults (37 s for the
+The rest of the user time is the build, `make test`, the layout checks and the planted faults (54 s for the
 three of gardelta, whose model fault reruns model_sndr at the four corners). signoff starts the sine record
 first, so it sets the wall time. The model adds about 8 s of block benches to each tran_dc run. tran_dc's
 268 clocks are the 256-clock sinc2 window after READY, and its three mismatch samples belong to the locked

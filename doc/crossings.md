@@ -34,8 +34,9 @@ tran_dc.log and supply_ramp.log), with no mismatch samples.
   released. BIASOK had risen at 5.49 us, when the supply was at 0.89 V, and the sequencer's flops did not all
   hold the reset there. The run before this one, on commit 0565767 with the same sequencer, bias block and
   bench, passed at ss_cold. The run detector has no supply threshold, so the release depends on where the
-  ramp leaves the flops. This is listed in signoff/pending as crossing_supply_ramp, and the datasheet asks
-  for PD high until the supply is inside its range.
+  ramp leaves the flops. The pin table now asks for PD high until the supply has reached 1.62 V, and
+  supply_ramp, since rewritten as a 100 us ramp with CLK running and moved into CI (row
+  review_l4_supply_ramp at ss_cold), holds that rule; the figures here are of the 10 us deck.
 - At tt and ff_hot the same ramp raised READY 9.81 us after the ramp with READY under 0.05 V before BIASOK,
   and left both output common modes 10 to 14 mV from VCMO at the end of the 18-clock run. VREFP and the input
   are applied before the supply in this bench, a harsher case than a shared ramp.

@@ -8,7 +8,7 @@ input common mode down to the OTA input common mode (0.216 VDD), while the OTA o
 every MOSCAP sees about 0.54 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
 the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat within 3.2%.
 
-The figures below come from the clean-clone sign-off run of commit 676773f (.ci/run, 2026-12-24) and say
+The figures below come from the clean-clone sign-off run of commit bce35e2 (.ci/run, 2026-12-24) and say
 whether each is a model figure, a transistor figure with the first integrator extracted from its layout
 (gd_int1, drawn in klayout.db and checked in Magic and netgen), or a schematic figure. Transistor runs are
 noiseless transients, so noise enters only the model, where it is estimated from .noise, because ngspice has
@@ -23,12 +23,12 @@ no periodic noise analysis.
 | model against transistors, 0.3 V DC, 256-clock sinc2 mean | 0.031% of full scale, 0.046% with mismatch | tt | model and transistors |
 | DC error at 0.3 V | 0.018% of full scale (0.38 to 1.15% in the three mismatch samples) | tt | transistors |
 | sine on transistors, -3 dBFS, 16 kHz band, noiseless | 48.8 dB | tt | transistors |
-| wake-up, PD falling to bias within 2% and common modes within 20 mV | 6.53 us, 7.98 us with mismatch | ss_hot | transistors |
+| wake-up, PD falling to bias within 2% and common modes within 20 mV of their settled values | 8.12 us, 8.19 us with mismatch | ss_hot | transistors |
 | PD falling to READY | 9.75 us | every corner | transistors |
 | active supply current | 53.0 uA (75.0 uA at ff_hot) | tt | transistors |
 | power-down supply current, CLK running | 1.44 uA | ff_hot | transistors |
 | OTA 1 DC gain, phase margin | 57.1 dB, 85.8 deg | ss_hot, ff_hot | extracted core |
-| integrator 1 settling to 0.1% of 0.3 V | 0.359 us | ss_cold | extracted core |
+| integrator 1 settling to 0.1% of 0.3 V, phases from gd_clkgen | 0.474 us | ss_cold | extracted core |
 | MOSCAP capacitance change over ±0.1 V | 3.20% | ss_hot | schematic |
 | drawn first integrator | 28,281 um2 | | layout |
 
@@ -79,13 +79,13 @@ value of "not measured" means that no bench of this tree prints the figure.
 | dc_agree_mismatch | ≤ 0.5 % | 0.0458 % | tt sample 3 | model against transistors, gd_int1 extracted |
 | main_sine | ≥ 40 dB | 48.8 dB | tt | transistors, gd_int1 extracted |
 | main_dc | ≤ 1.0 % | 0.0177 % | tt | transistors, gd_int1 extracted |
-| wake_up | ≤ 10 us | 6.527 us | ss_hot | transistors, gd_int1 extracted |
-| wake_up_mismatch | ≤ 10 us | 7.982 us | tt sample 3 | transistors, gd_int1 extracted |
+| wake_up | ≤ 10 us | 8.123 us | ss_hot | transistors, gd_int1 extracted |
+| wake_up_mismatch | ≤ 10 us | 8.192 us | tt sample 3 | transistors, gd_int1 extracted |
 | i_active | ≤ 80 uA | 53.01 uA | tt | transistors, gd_int1 extracted |
 | i_pd | ≤ 2 uA | 1.44 uA | ff_hot | transistors, gd_int1 extracted |
 | ota1_gain | ≥ 55 dB | 57.09 dB | ss_hot | transistors, gd_int1 extracted |
 | ota1_pm | ≥ 60 deg | 85.78 deg | ff_hot | transistors, gd_int1 extracted |
-| int1_settle | ≤ 0.8 us | 0.3588 us | ss_cold | transistors, gd_int1 extracted |
+| int1_settle | ≤ 0.8 us | 0.4737 us | ss_cold | transistors, gd_int1 extracted |
 | moscap_cv | ≤ 10 % | 3.198 % | ss_hot | schematic |
 | moscap_overdrive | ≥ 0.1 V | 0.2672 V | ss_cold | schematic |
 | ota1_cm_pm | ≥ 45 deg | 82.26 deg | ss_cold | transistors, gd_int1 extracted |
@@ -100,11 +100,11 @@ value of "not measured" means that no bench of this tree prints the figure.
 | review_o1_tg | ≤ 50 kohm | 29.14 kohm | ss_cold | schematic |
 | review_o1_boot | ≤ 50 kohm | 0.3891 kohm | ss_hot | schematic |
 | review_o1_nlvt | ≤ 50 kohm | 2.467 kohm | ss_hot | schematic |
-| review_o1_plvt | ≤ 50 kohm | 2.696 kohm | ss_hot | schematic |
+| review_o1_plvt | ≤ 50 kohm | 3.627 kohm | ss_cold | schematic |
 | review_o1_vrefn | ≤ 50 kohm | 1.413 kohm | ss_hot | schematic |
 | review_o1_vrefp | ≤ 50 kohm | 2.236 kohm | ss_hot | schematic |
 | review_o1_cmfb_n | ≤ 50 kohm | 19.68 kohm | ss_cold | schematic |
-| review_o1_cmfb_p | ≤ 50 kohm | 13.77 kohm | ss_hot | schematic |
+| review_o1_cmfb_p | ≤ 50 kohm | 18.79 kohm | ss_cold | schematic |
 | review_o2_decide | ≥ 1  | 1 | ff_hot | schematic |
 | review_o2_time | ≤ 20 ns | 2.02 ns | ss_cold | schematic |
 | review_o2_margin | ≥ 0 ns | 77.92 ns | ff_hot | schematic |
@@ -114,8 +114,10 @@ value of "not measured" means that no bench of this tree prints the figure.
 | review_l4_bs | ≤ 0.18 V | 0.0001598 V | ff_hot | transistors, gd_int1 extracted |
 | review_l4_ready | ≤ 0.18 V | 1.339e-05 V | ss_cold | transistors, gd_int1 extracted |
 | review_bias_ib1 | ≥ 2 uA | 2.223 uA | ss_cold | schematic |
+| review_b4_static | ≤ 2 % | 0.8659 % | ff_hot | transistors, gd_int1 extracted |
 | offset_ota1 | ≤ 5 mV | 1.932 mV | tt sample 1 | transistors, gd_int1 extracted |
 | offset_comp | ≤ 30 mV | 13.45 mV | tt sample 4 | schematic |
+| main_dc_mismatch | ≤ 1.0 % | 1.147 % | tt sample 3 | transistors, gd_int1 extracted |
 | swing_x1 | ≤ 0.1 V | 0.0684 V | ss_hot | transistors, gd_int1 extracted |
 | swing_x2 | ≤ 0.1 V | 0.024 V | ss_hot | transistors, gd_int1 extracted |
 | swing_x1_mismatch | ≤ 0.1 V | 0.0565 V | tt sample 2 | transistors, gd_int1 extracted |
@@ -128,6 +130,7 @@ value of "not measured" means that no bench of this tree prints the figure.
 | review_decisions_held_sine | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
 | review_ready | ≤ 10 us | 9.748 us | ss_cold | transistors, gd_int1 extracted |
 | review_ready_mismatch | ≤ 10 us | 9.747 us | tt sample 5 | transistors, gd_int1 extracted |
+| review_l4_supply_ramp | ≥ 1.62 V | 1.62 V | ss_cold | schematic |
 | review_bootsw_stress | ≤ 1.98 V | 2.002 V | ff_hot | schematic |
 | crossing_ota1_gain | ≥ 55 dB | 48.84 dB | ff_hot vdd=1.62 | transistors, gd_int1 extracted |
 | review_l1_dc_x1 | ≤ 0.1 V | 0.0891 V | ss_cold | model, from block runs with gd_int1 extracted |
@@ -141,16 +144,19 @@ value of "not measured" means that no bench of this tree prints the figure.
 Rows not met, each listed in signoff/pending with its reason:
 
 - review_bootsw_stress: 2.002 V across a gd_bootsw device at ff_hot against 1.98 V, after three recorded
-  attempts (doc/failures.md).
+  attempts and a fourth with a protective device on the top-plate switch's gate (doc/failures.md).
 - crossing_ota1_gain: OTA 1's gain is 48.8 dB at ff, 105 C and 1.62 V against 55 dB, where its P-side output
-  cascode leaves saturation.
+  cascode keeps only 3.5 mV over Vdsat. A lower VCMO (0.723 VDD) gave 59.6 dB in the block benches but was
+  not kept, because the sequencer lost its state in one whole-circuit wake run with it (doc/failures.md).
+- main_dc_mismatch: 1.15% of full scale in mismatch sample 3 against 1%, from OTA 1's own offset of 5.62 mV
+  in that sample. Its NMOS folding sinks give 3.58 mV of it, because they carry twice the input pair's
+  current in weak inversion (doc/failures.md).
 - sndr_stretch: 77.18 dB against the stretch goal of 80 dB. A stretch row gates nothing. OTA 1's flicker
   noise (25 uV in band) is the largest term.
 
-signoff/pending also keeps four items that are not rows: the CI time (87.4 minutes on two cores, 2.86
-core-hours), the READY goal of 6 us (see Power-down and wake-up), OTA 1's offset in the loop with mismatch,
-which reaches 5.62 mV in one sample against the 5 mV of row offset_ota1, and the supply ramp with PD low at
-ss_cold (Operating conditions).
+signoff/pending also keeps three items that are not rows: the CI time (README, CPU budget), the READY goal of
+6 us (see Power-down and wake-up), and offset_ota1's bench, which draws another OTA 1 than the whole circuit
+for the same seed, so its row does not hold the loop's offset.
 
 ## Main curves
 
@@ -236,12 +242,16 @@ both outputs of each OTA to VCMO through small buffers enabled only in reset, an
 nominal level. gd_seq releases on BIASOK, raises CLKEN two clocks later, holds RST two more clocks and raises
 READY on the clock after RST falls, 9.75 us after PD falling.
 
-READY's counts were chosen from tran_dc's 268-clock records, which run long after PD falls. There the output
-common modes come within 20 mV of their settled values (each phase end against its own) 4.9 to 5.8 us after
-PD falling at the four corners and 7.8 us in the worst of three mismatch samples, whose preset level lies
-23 mV from where the CMFB settles, so that its common mode comes inside 20 mV only after RST falls. The first
-clock of CLKEN also moves the common modes by up to 54 mV for one phase. READY on the fifth clock after the
-release is the first edge that follows the wake-up at every corner and sample with a clock to spare. The
+wake runs each case for 14 clocks from PD falling, fails unless the last two clocks move each output common
+mode by under 2 mV and the bias by under 0.2%, and judges each kind of phase end against its own last value.
+One case starts with a +0.5 V input, and each prints the common-mode error at RST release (cm_err_rst_mv).
+In that run the common modes come within 20 mV of their settled values 5.7 to 8.1 us after PD falling at the
+four corners (ss_hot is the latest) and by 8.2 us in the five mismatch samples, and the common-mode error at
+RST release is 13 to 24 mV (tt sample 3 the largest). The first clock of CLKEN moves the common modes by up
+to 54 mV for one phase. READY's counts were chosen from tran_dc's 268-clock records, which run long after PD
+falls. Read the same way, those records put the common modes within 20 mV 3.9 to 7.8 us after PD falling at
+the corners and by 9.7 us in mismatch sample 3 (0.3 V input), whose preset level lies 23 mV from where the
+CMFB settles, so READY on the fifth clock after the release, at 9.75 us, leaves little to spare there. The
 goal of 6 us is not met and stands in signoff/pending. It needs a smaller preset error before RST can be
 released earlier. With PD falling just before a CLK rising edge READY comes one clock sooner (7.83 us at
 tt, wake case before_clk).
