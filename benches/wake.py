@@ -170,16 +170,17 @@ def main():
         data = waveform.read_wrdata(run_dir / name / "wake.txt", NODES)
         try:
             wake, ready = wake_time(data, vdd, t_pd)
+            error_at_release = release_error(data, vdd)
         except ValueError as error:
             failed.append(f"{name}: {error}")
             continue
         charge = wake_charge(data, t_pd, t_pd + ready)
         results[name] = (wake, ready, charge)
+        release.append(error_at_release)
         print(f"t_wake_{name}_us = {wake * 1e6:.3f}")
         print(f"t_ready_{name}_us = {ready * 1e6:.3f}")
         print(f"wake_charge_{name}_nc = {charge * 1e9:.4f}")
-        release.append(release_error(data, vdd))
-        print(f"cm_err_rst_{name}_mv = {release[-1] * 1e3:.2f}")
+        print(f"cm_err_rst_{name}_mv = {error_at_release * 1e3:.2f}")
 
     # every case runs, so that one failure leaves the others' figures in the log
     if failed:
