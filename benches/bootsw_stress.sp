@@ -44,8 +44,8 @@ Xsu4 sa2 sb4 p1d p1db vdd 0 gd_tg
 Xsu5 sa3 sb5 p1d p1db vdd 0 gd_tg
 Xsu6 sa3 sb6 p1d p1db vdd 0 gd_tg
 Vsa1 sa1 0 0.9
-Vsa2 sa2 0 {0.753*vdd}
-Vsa3 sa3 0 {0.753*vdd}
+Vsa2 sa2 0 {0.723*vdd}
+Vsa3 sa3 0 {0.723*vdd}
 Csb1 sb1 0 20f
 Csb2 sb2 0 20f
 Csb3 sb3 0 200f

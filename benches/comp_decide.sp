@@ -5,7 +5,7 @@ comparator decisions through the summer on the clock generator's own phases
 
 .param tclk=1953.125n
 .param tfirst=200n
-.param vcmo={0.753*vdd}
+.param vcmo={0.723*vdd}
 .param vin=0.9
 .param vhalf={0.5*vdd}
 .csparam vhalf={vhalf}

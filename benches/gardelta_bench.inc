@@ -29,6 +29,9 @@ Cready ready 0 20f
 * through P2D falling and the strobe's end (14 to 30 ns after the edge at the corners), and for 31 ns after
 * each falling edge, through the decision. Without the points through the strobe's end, or with a 10 ns step
 * through P2D rising, held decisions changed in long runs (doc/failures.md); tran_dc and tran_sine count them.
+* The decks also set rshunt = 1e14 (10 fS from every node to ground, 0.02 pA at 1.98 V). Without it, KLU at
+* reltol = 1e-3 once accepted a time step that put all five sequencer flops into reset with every input steady
+* (wake, ss_cold, full_scale; doc/failures.md). wake, tran_dc, tran_sine and supply_ramp fail if READY falls.
 Vcomb comb 0 PWL(0n 0 1n 0.001 2n 0 3n 0.001 4n 0 5n 0.001 6n 0 7n 0.001 8n 0 9n 0.001 10n 0 11n 0.001 12n 0
 + 13n 0.001 14n 0 15n 0.001 16n 0 17n 0.001 18n 0 19n 0.001 20n 0 21n 0.001 22n 0 23n 0.001 24n 0 25n 0.001
 + 26n 0 27n 0.001 28n 0 29n 0.001 30n 0 31n 0.001 32n 0 33n 0.001 34n 0 35n 0.001 36n 0 37n 0.001 38n 0 39n

@@ -100,7 +100,7 @@ CwP1D p1d 0 15f
 CwP2D p2d 0 15f
 
 * capacitance references for c1 at this corner, outside the loop
-Vcalg calg 0 {0.753*vdd} ac 1
+Vcalg calg 0 {0.723*vdd} ac 1
 Vcals cals 0 {0.216*vdd}
 Xcalm calg cals vdd gd_moscap
 Vcalc calc 0 0.9 ac 1

@@ -2,7 +2,7 @@ comparator thresholds through the summer after each decision, and input-referred
 .include cells/gd_comp.spice
 .include cells/gd_tg.spice
 
-.param vcm={0.753*vdd}
+.param vcm={0.723*vdd}
 .param vhalf={0.5*vdd}
 .csparam vhalf={vhalf}
 vdd vdd 0 {vdd}

@@ -33,7 +33,7 @@ Lsvc svc cmc 1e12
 Cacp vgp 0 1
 Cacn vgn 0 1
 
-.nodeset v(outp)={0.753*vdd} v(outn)={0.753*vdd} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd} v(cmc)=0.5
+.nodeset v(outp)={0.723*vdd} v(outn)={0.723*vdd} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd} v(cmc)=0.5
 
 .control
 set noaskquit

@@ -1,7 +1,7 @@
 StrongARM comparator offset and hysteresis from a slow input triangle
 
 .param tper=100n tfirst=50n nsteps=241 vspan=120m
-.param vcm={0.753*vdd}
+.param vcm={0.723*vdd}
 .param tturn={tfirst + nsteps*tper}
 .param tend={tfirst + 2*nsteps*tper}
 .param vhalf={0.5*vdd}

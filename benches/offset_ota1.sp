@@ -30,7 +30,7 @@ Bsvn svn vgn V = v(vcmo) - v(vcmi)
 Bsvc svc 0 V = (v(outp) + v(outn))/2 - v(vcmo) + v(xint1.vbcm)
 Lsvc svc cmc 1e12
 
-.nodeset v(outp)={0.753*vdd} v(outn)={0.753*vdd} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd} v(cmc)=0.5
+.nodeset v(outp)={0.723*vdd} v(outn)={0.723*vdd} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd} v(cmc)=0.5
 
 .control
 set noaskquit

@@ -107,7 +107,7 @@ Bsvn svn vgn V = v(vcmo) - v(vcmi) - 0.15
 Bsvc svc 0 V = (v(outp) + v(outn))/2 - v(vcmo) + v(vbcm)
 Lsvc svc cmc 1e12
 
-.nodeset v(outp)={0.753*vdd+0.15} v(outn)={0.753*vdd-0.15} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd}
+.nodeset v(outp)={0.723*vdd+0.15} v(outn)={0.723*vdd-0.15} v(vgp)={0.216*vdd} v(vgn)={0.216*vdd}
 .nodeset v(cmc)=0.5 v(vbcm)=0.5 v(xota.foldp)=0.25 v(xota.foldn)=0.25 v(xota.tail)=0.9
 
 .control

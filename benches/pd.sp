@@ -13,7 +13,7 @@ Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0 {tpdon} 0 {tpdon + 2n} {vdd})
 .include benches/gardelta_bench.inc
 
 * the current is averaged over ten whole clocks, from 12 us after PD rises
-.option klu reltol=1e-3 method=gear
+.option klu reltol=1e-3 method=gear rshunt=1e14
 .tran 5n 52u
 .control
 save v(bs) v(ready) i(vdd)

@@ -24,7 +24,7 @@ Vpd pd_s 0 PWL(0 0 {tpd} {pdhigh*vrule} {tpd+2n} 0)
 .csparam tclk={tclk}
 .csparam tstart={tstart}
 
-.option klu reltol=1e-3 method=gear
+.option klu reltol=1e-3 method=gear rshunt=1e14
 .control
 
 let tstop_low = tramp + 15u

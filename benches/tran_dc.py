@@ -28,13 +28,13 @@ VECTORS = ["v(clk)", "v(bs)", "v(ready)", "i(vdd)"] + STATES + COMPARATOR + GROU
 
 
 def window_edges(data, vdd):
-    """The CLK rising edges that bound the last WINDOW clocks, which must lie after READY rose."""
+    """The CLK rising edges that bound the last WINDOW clocks, after READY rose; READY must not fall again."""
     time = data["time"]
     edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
     if len(edges) <= WINDOW:
         raise ValueError(f"{len(edges)} clocks in the record, more than {WINDOW} needed")
     start, stop = edges[-WINDOW - 1], edges[-1]
-    if np.interp(start, time, data["v(ready)"]) < vdd / 2:
+    if bitstream.held_rise(time, data["v(ready)"], vdd / 2) > start:
         raise ValueError("READY is low inside the averaging window")
     return start, stop
 
@@ -118,10 +118,7 @@ def print_decision_figures(data, vdd):
 def decision_figures(data, vdd):
     """Comparator decisions against its input from READY to the end, and held decisions that changed."""
     time = data["time"]
-    ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
-    if ready.size == 0:
-        raise ValueError("READY never rose")
-    after = time >= ready[0]
+    after = time >= bitstream.held_rise(time, data["v(ready)"], vdd / 2)
     return bitstream.decision_errors(time[after], data["v(xdut.strobe)"][after], data["v(xdut.d)"][after],
                                      (data["v(xdut.sp)"] - data["v(xdut.sn)"])[after], vdd / 2,
                                      DECISION_RESOLUTION)
@@ -140,11 +137,9 @@ def loop_offset(data, vdd):
 def loop_clocks(data, vdd):
     """Clocks that the loop ran: from the one before READY rose, when RST fell, to the end of the record."""
     time = data["time"]
-    ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
-    if ready.size == 0:
-        raise ValueError("READY never rose")
+    ready = bitstream.held_rise(time, data["v(ready)"], vdd / 2)
     edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
-    return int(np.sum(edges >= ready[0] - TCLK / 2)) + 1
+    return int(np.sum(edges >= ready - TCLK / 2)) + 1
 
 
 def model_agreement(modulator, level, clocks, estimate):

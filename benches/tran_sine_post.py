@@ -20,11 +20,9 @@ SKIPPED = 16
 def kept_bits(data, vdd):
     """The bits from SKIPPED clocks after READY rose to the end of the record."""
     time = data["time"]
-    ready = bitstream.rising_crossings(time, data["v(ready)"], vdd / 2)
-    if len(ready) == 0:
-        raise ValueError("READY never rose")
+    ready = bitstream.held_rise(time, data["v(ready)"], vdd / 2)
     edges = bitstream.rising_crossings(time, data["v(clk)"], vdd / 2)
-    first = int((edges < ready[0]).sum()) + SKIPPED
+    first = int((edges < ready).sum()) + SKIPPED
     return bitstream.sample_bits(time, data["v(clk)"], data["v(bs)"], vdd / 2, first=first)
 
 

@@ -29,24 +29,20 @@ NODES = ["v(clk)", "v(ready)", "v(xdut.rst)", "v(xdut.x1p)", "v(xdut.x1n)", "v(x
 STAGES = (("x1", "v(xdut.x1p)", "v(xdut.x1n)"), ("x2", "v(xdut.x2p)", "v(xdut.x2n)"))
 
 
-def cases(vdd, mismatch=False):
-    """PD falling just before CLK rising, just after it with a full-scale input, and two states of a long power-down.
+def cases(vdd):
+    """PD falling just after CLK rising with a full-scale input, and two states of a long power-down.
 
-    Each case is (PD falling, differential input, .ic lines). A mismatch sample leaves out before_clk, whose
-    READY comes a clock early and whose wake-up is the shortest at every corner: the mismatch moves the
-    preset error, which the other three cases carry.
+    Each case is (PD falling, differential input, .ic lines). PD falling after the edge waits the longest for
+    the first clock. PD falling just before the edge brings READY a clock sooner and the wake-up with it, at
+    every corner; seq_bench holds that wake at RTL and gate level.
     """
     outputs = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n"]
     grounds = ["xdut.vg1p", "xdut.vg1n", "xdut.vg2p", "xdut.vg2n"]
-    chosen = {
-        "before_clk": (EDGE - 20e-9, 0.0, []),
+    return {
         "full_scale": (EDGE + 20e-9, FULL_SCALE, []),
         "long_high": (EDGE + 20e-9, 0.0, [f".ic v({node})={vdd}" for node in outputs]),
         "long_low": (EDGE + 20e-9, 0.0, [f".ic v({node})=0" for node in outputs + grounds]),
     }
-    if mismatch:
-        del chosen["before_clk"]
-    return chosen
 
 
 def stop_time(t_pd):
@@ -56,14 +52,7 @@ def stop_time(t_pd):
 
 def ready_time(data, vdd):
     """First rise of READY through half the supply; READY must stay high from then to the end of the record."""
-    ready_edges = bitstream.rising_crossings(data["time"], data["v(ready)"], vdd / 2)
-    if len(ready_edges) == 0:
-        raise ValueError("READY never rose")
-    falls = bitstream.rising_crossings(data["time"], -data["v(ready)"], -vdd / 2)
-    falls = falls[falls > ready_edges[0]]
-    if falls.size:
-        raise ValueError(f"READY fell at {falls[0] * 1e6:.3f} us after rising with PD low")
-    return ready_edges[0]
+    return bitstream.held_rise(data["time"], data["v(ready)"], vdd / 2)
 
 
 def wake_charge(data, t_pd, t_ready):
@@ -163,7 +152,7 @@ def main():
     results = {}
     release = []
     failed = []
-    for name, (t_pd, level, initial) in cases(vdd, bool(os.environ.get("SIGNOFF_SEED"))).items():
+    for name, (t_pd, level, initial) in cases(vdd).items():
         deck = spice.compose(Path(__file__).with_suffix(".sp"), header, netlist,
                              {"tpd": t_pd, "tstop": stop_time(t_pd), "vin": level}, initial)
         spice.run(deck, run_dir / name, "wake")

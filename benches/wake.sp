@@ -9,7 +9,7 @@ Vinn inn_s 0 {vcm - vin/2}
 Vpd pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 2n} 0)
 .include benches/gardelta_bench.inc
 
-.option klu reltol=1e-3 method=gear
+.option klu reltol=1e-3 method=gear rshunt=1e14
 .tran 5n {tstop}
 .control
 set wr_singlescale

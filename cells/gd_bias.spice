@@ -51,7 +51,10 @@ Xi2n BIASOK SENSEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 Xst PBIAS SENSEB NST VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsten NST PDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* main ladder, 16:35:14 units of 15 kohm
+* main ladder, 18:33:14 units of 15 kohm
+* VCMO at 47/65 of VDD leaves the OTAs' PMOS output stacks 0.45 V at 1.62 V, which keeps an output at
+* VCMO + 0.15 V saturated at ff and 105 C. At 16:35:14 OTA 1's output cascode left saturation there and its
+* gain fell to 48.8 dB, and 17:34:14 gave 55.3 dB.
 Xlm LTOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrm1 LTOP MT1 VSS sky130_fd_pr__res_high_po w=0.35 l=14
 Xrm2 MT1 MT2 VSS sky130_fd_pr__res_high_po w=0.35 l=14
@@ -68,42 +71,42 @@ Xrm12 MT11 MT12 VSS sky130_fd_pr__res_high_po w=0.35 l=14
 Xrm13 MT12 MT13 VSS sky130_fd_pr__res_high_po w=0.35 l=14
 Xrm14 MT13 MT14 VSS sky130_fd_pr__res_high_po w=0.35 l=14
 Xrm15 MT14 MT15 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm16 MT15 TAPO VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm17 TAPO MM1 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm18 MM1 MM2 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm19 MM2 MM3 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm20 MM3 MM4 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm21 MM4 MM5 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm22 MM5 MM6 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm23 MM6 MM7 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm24 MM7 MM8 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm25 MM8 MM9 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm26 MM9 MM10 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm27 MM10 MM11 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm28 MM11 MM12 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm29 MM12 MM13 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm30 MM13 MM14 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm31 MM14 MM15 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm32 MM15 MM16 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm33 MM16 MM17 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm34 MM17 MM18 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm35 MM18 MM19 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm36 MM19 MM20 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm37 MM20 MM21 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm38 MM21 MM22 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm39 MM22 MM23 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm40 MM23 MM24 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm41 MM24 MM25 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm42 MM25 MM26 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm43 MM26 MM27 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm44 MM27 MM28 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm45 MM28 MM29 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm46 MM29 MM30 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm47 MM30 MM31 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm48 MM31 MM32 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm49 MM32 MM33 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm50 MM33 MM34 VSS sky130_fd_pr__res_high_po w=0.35 l=14
-Xrm51 MM34 TAPI VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm16 MT15 MT16 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm17 MT16 MT17 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm18 MT17 TAPO VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm19 TAPO MM1 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm20 MM1 MM2 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm21 MM2 MM3 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm22 MM3 MM4 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm23 MM4 MM5 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm24 MM5 MM6 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm25 MM6 MM7 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm26 MM7 MM8 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm27 MM8 MM9 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm28 MM9 MM10 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm29 MM10 MM11 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm30 MM11 MM12 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm31 MM12 MM13 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm32 MM13 MM14 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm33 MM14 MM15 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm34 MM15 MM16 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm35 MM16 MM17 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm36 MM17 MM18 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm37 MM18 MM19 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm38 MM19 MM20 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm39 MM20 MM21 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm40 MM21 MM22 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm41 MM22 MM23 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm42 MM23 MM24 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm43 MM24 MM25 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm44 MM25 MM26 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm45 MM26 MM27 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm46 MM27 MM28 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm47 MM28 MM29 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm48 MM29 MM30 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm49 MM30 MM31 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm50 MM31 MM32 VSS sky130_fd_pr__res_high_po w=0.35 l=14
+Xrm51 MM32 TAPI VSS sky130_fd_pr__res_high_po w=0.35 l=14
 Xrm52 TAPI MB1 VSS sky130_fd_pr__res_high_po w=0.35 l=14
 Xrm53 MB1 MB2 VSS sky130_fd_pr__res_high_po w=0.35 l=14
 Xrm54 MB2 MB3 VSS sky130_fd_pr__res_high_po w=0.35 l=14
@@ -136,7 +139,7 @@ Xfin FAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 
 * taps joined to VCMO and VCMI outside reset
 * In reset the buffers below drive VCMO and VCMI from the unloaded taps, so the preset load drops no
-* voltage across the 180 kohm of the ladder.
+* voltage across the 195 kohm of the ladder at TAPO.
 Xjo TAPO FASTL VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xji TAPI FASTLB VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -191,7 +194,7 @@ Xbos OUTO NBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=14 ad=0.58 as=0.58 p
 XCC XO ZO sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 XRZO ZO OUTO VSS sky130_fd_pr__res_high_po w=1 l=60
 * The output switches are long (PMOS) or regular-threshold (NMOS), because minimum lvt ones leaked enough
-* from the clamped outputs at ff_hot to pull the 180 kohm taps 90 mV off after release. A regular PMOS
+* from the clamped outputs at ff_hot to pull the taps 90 mV off after release. A regular PMOS
 * here did not hold VCMO in reset at ss_cold.
 Xbosw OUTO FASTLB VCMO VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbocl MIRO FASTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -4,9 +4,9 @@
 * PMOS reference, self-biased cascode
 * The bias block sinks IB from node IB. RP drops 0.09 to 0.15 V. The cascode, at half the length, runs at
 * a gate-source voltage 0.02 to 0.03 V below the top device's although body effect puts its threshold 0.01
-* to 0.03 V higher, so the top devices get 0.11 to 0.18 V of drain-source voltage, 0.05 to 0.08 V above Vdsat.
-* With VCMO at 0.753 VDD an output at VCMO + 0.15 V leaves its cascode only 3.5 mV above Vdsat at ff,
-* 105 C and 1.62 V (ota1_sat), too little to hold the gain: 48.8 dB there (signoff/pending).
+* to 0.03 V higher, so the top devices get 0.11 to 0.18 V of drain-source voltage, 0.05 to 0.08 V above Vdsat
+* (ota1_sat at the locked corners and crossings). With VCMO at 47/65 of VDD the outputs reach VCMO + 0.15 V
+* in saturation at 1.62 V, with 0.05 to 0.06 V to spare in the cascode at ff and 105 C.
 XMref PX PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMrefc PB IB PX VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRP PB IB VSS sky130_fd_pr__res_high_po w=0.35 l=36
@@ -15,7 +15,7 @@ XRP PB IB VSS sky130_fd_pr__res_high_po w=0.35 l=36
 XMtail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
 * input pair, n-well on the common source
-* wide for low flicker noise and a gm/Id of 13.7 (ff_hot) to 19.1 (ss_cold)
+* wide for low flicker noise and a gm/Id of 13 (ff_hot) to 19 (ss_cold)
 XMinp FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XMinn FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
@@ -27,7 +27,7 @@ XMpcp OUTP IB SRCP VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6
 XMpcn OUTN IB SRCN VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * NMOS cascodes and folding sinks, the sinks steered by CMC
-* The sinks are long for low flicker noise and sit at 0.24 (ss_cold) to 0.37 V (ff_hot) of drain voltage.
+* The sinks are long for low flicker noise and sit at 0.24 (ss_cold) to 0.41 V (ff_hot) of drain voltage.
 XMncp OUTP NCAS FOLDP VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMncn OUTN NCAS FOLDN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMsinkp FOLDP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58

@@ -12,6 +12,21 @@ def rising_crossings(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def held_rise(time, signal, threshold, name="READY"):
+    """First rise of signal through threshold, which must stay at or above it to the end of the record.
+
+    Raises ValueError if the signal never rises, or falls back through threshold after its first rise.
+    """
+    rises = rising_crossings(time, signal, threshold)
+    if rises.size == 0:
+        raise ValueError(f"{name} never rose")
+    falls = rising_crossings(time, -signal, -threshold)
+    falls = falls[falls > rises[0]]
+    if falls.size:
+        raise ValueError(f"{name} fell at {falls[0] * 1e6:.3f} us after rising")
+    return rises[0]
+
+
 def checked_record(time, **signals):
     """time and the named signals as float arrays, after checking that they are one record.
 

@@ -68,6 +68,13 @@ def test_dc_window_before_ready_fails():
         tran_dc.dc_figures(clocked_record(bits, ready_clock=100), VDD)
 
 
+def test_dc_with_ready_falling_inside_the_window_fails():
+    data = clocked_record(first_order(0.3 / tran_dc.REFERENCE, 300), ready_clock=20)
+    data["v(ready)"] = np.where(data["time"] >= 200 * TCLK, 0.0, data["v(ready)"])
+    with pytest.raises(ValueError, match="READY fell"):
+        tran_dc.dc_figures(data, VDD)
+
+
 def test_dc_short_record_fails():
     with pytest.raises(ValueError, match="clocks"):
         tran_dc.dc_figures(clocked_record(first_order(0.48, 200)), VDD)
@@ -166,6 +173,13 @@ def test_sine_amplitude_tracks_input():
 def test_sine_without_ready_fails():
     data = clocked_record(sine_bits(0.5, 560), ready_clock=600)
     with pytest.raises(ValueError, match="READY"):
+        tran_sine_post.sine_figures(data, VDD)
+
+
+def test_sine_with_ready_falling_again_fails():
+    data = clocked_record(sine_bits(0.5, 560), ready_clock=6)
+    data["v(ready)"] = np.where(data["time"] >= 400 * TCLK, 0.0, data["v(ready)"])
+    with pytest.raises(ValueError, match="READY fell"):
         tran_sine_post.sine_figures(data, VDD)
 
 
@@ -373,8 +387,6 @@ def test_wake_worst_without_cases_fails():
 
 
 def test_wake_cases_hold_a_full_scale_input():
-    for mismatch in (False, True):
-        chosen = wake.cases(VDD, mismatch)
-        assert max(level for _, level, _ in chosen.values()) == pytest.approx(wake.FULL_SCALE)
-        assert ("before_clk" in chosen) != mismatch
-        assert len(chosen) == 4 - mismatch
+    chosen = wake.cases(VDD)
+    assert max(level for _, level, _ in chosen.values()) == pytest.approx(wake.FULL_SCALE)
+    assert all(t_pd > wake.EDGE for t_pd, _, _ in chosen.values())
