@@ -54,7 +54,7 @@ run outside CI was made and its result is written here, and "open" where the cov
    * - L2
      - Fixed VCMO and VCMI levels lose the MOSCAP drive over temperature and supply.
      - high
-     - VCMO = 0.753 VDD and VCMI = 0.216 VDD from a ratio ladder.
+     - VCMO = 0.723 VDD and VCMI = 0.216 VDD from a ratio ladder (0.753 VDD until the crossings' review, R17).
      - moscap_cv prints VCMO, VCMI and their difference at every corner
      - covered
    * - L3
@@ -270,10 +270,11 @@ circuit's is the figure that shows the change.
    * - R17
      - VCMO at 0.753 VDD leaves OTA 1's PMOS output stack 0.40 V at 1.62 V, and at ff and 105 C an output
        at VCMO + 0.15 V leaves its cascode 3.5 mV above Vdsat: 48.8 dB of gain, and 48.6 dB for OTA 2.
-     - The main ladder at 18:33:14 (VCMO = 0.723 VDD) gave 59.6 and 58.6 dB there in the block benches,
-       but in the whole-circuit wake run at ss_cold with a full-scale input the sequencer's flops all
-       returned to reset with PD and BIASOK steady, so the ladder was not kept (doc/failures.md).
-     - crossing_ota1_gain, unmet in signoff/pending with its attempts.
+     - The main ladder at 18:33:14 (VCMO = 0.723 VDD). Its first whole-circuit run lost the sequencer's
+       state in one time step at ss_cold (R20), which held it back for one revision.
+     - Rows crossing_ota1_gain and crossing_ota2_gain (55 dB at ff_hot and 1.62 V): 59.6 and 58.6 dB in
+       the clean-clone run of efeb6f3, 48.8 and 48.6 dB with the old ladder; review_l5_overdrive 0.168 V at
+       ss_cold. make crossings: OTA 1 at least 59.88 dB and OTA 2 at least 57.99 dB at every crossing.
    * - R18
      - review_bootsw_stress: 2.002 V at ff_hot and up to 2.053 V at the 1.98 V crossings.
      - A protective NMOS with its gate at VDD between XG and Xxd1 was tried and gave 2.008 to 2.010 V at
@@ -285,3 +286,21 @@ circuit's is the figure that shows the change.
        1.62 V, sinks near 0.2 V and gm/Id near 20.
      - The comments give the figures of ota1_sat and ota1_loop at the locked corners and the crossings.
      - Read against those runs.
+   * - R20
+     - With the 18:33:14 ladder, wake at ss_cold (case full_scale) had all five sequencer flops return to
+       reset in one 1 ns time step, 72 ns after a CLK edge, with every input of the sequencer steady.
+     - The same deck keeps the state with ngspice's Sparse solver or at reltol = 1e-4, so the jump is the
+       solver's. The whole-circuit decks set rshunt = 1e14 (10 fS a node). tran_dc and tran_sine now fail
+       if READY falls after its first rise, as wake and supply_ramp did.
+     - The failing deck, rerun with rshunt = 1e14, keeps READY high to its end (doc/failures.md).
+       tests/test_benches.py and tests/test_bitstream.py: a READY that falls inside tran_dc's window or in
+       tran_sine's record must fail (the old code read both records as converting).
+   * - R21
+     - CI held to two cores took 93.4 min (commit 7a6b38e) against 100 min, and 30.4 min on eight cores
+       at the landing of b02a0f2 against 30 min.
+     - wake leaves out the case with PD falling 20 ns before a CLK edge, which brought READY a clock
+       early and gave the shortest wake-up at every corner (3.0 to 5.9 us against 5.7 to 8.1 us in the
+       six-core run of bce35e2); seq_bench holds that wake at RTL and gate level. 56 clocks of wake a corner
+       become 42.
+     - The two-core clean-clone run in README's CPU budget and in ci_time.
+

@@ -6,8 +6,8 @@ band at a 512 kHz clock (OSR 128) into a one-bit stream, and is powered down bet
 
 The integrating capacitors are nfet_01v8_lvt MOSCAPs. The sampling capacitors shift the signal from the
 0.9 V input common mode down to the OTA input common mode VCMI (0.216 VDD, about 0.39 V at 1.8 V), while the
-OTA outputs sit at VCMO (0.753 VDD, about 1.36 V). Every MOSCAP has its gate on an OTA output and its source,
-drain and p-well on a virtual ground, so it sees about 0.54 VDD of gate drive and stays in strong inversion.
+OTA outputs sit at VCMO (0.723 VDD, about 1.30 V). Every MOSCAP has its gate on an OTA output and its source,
+drain and p-well on a virtual ground, so it sees about 0.51 VDD of gate drive and stays in strong inversion.
 The fully differential structure cancels that DC drive. A feedforward (CIFF) loop keeps the integrator
 swings small, which keeps the MOSCAP capacitance flat.
 
@@ -41,9 +41,9 @@ its worst figure, and the main curves.
 
 ## Results
 
-The table below comes from the sign-off run of .ci/run on a clean clone of commit bce35e2 on 2026-12-24, in
-which signoff/gardelta.toml ended SIGNOFF OPEN (63 of 66 spec items met, the other three listed in
-signoff/pending) and signoff/int1.toml ended SIGNOFF PASS, with all four planted faults caught. Every bench
+The table below comes from the sign-off run of .ci/run on a clean clone of commit efeb6f3 on 2026-12-24, held
+to six cores, in which signoff/gardelta.toml ended SIGNOFF OPEN (65 of 67 spec items met, the other two listed
+in signoff/pending) and signoff/int1.toml ended SIGNOFF PASS, with all four planted faults caught. Every bench
 that contains the first integrator simulates its capacitance-only extraction (gd_int1 is drawn); every other
 block is its hand-written transistor netlist with junction areas and estimated wire loads, so signoff reports
 the rows as met on the schematic. The rows sndr, sndr_stretch and review_l1_* and review_b3_* are the
@@ -56,25 +56,25 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
 |---|---|---|---|---|---|---|
-| sndr | ≥ 74 dB | 77.72 | 77.63 | 77.18 | 77.23 |  |
-| sndr_stretch | ≥ 80 dB | 77.72 | 77.63 | 77.18 | 77.23 |  |
+| sndr | ≥ 74 dB | 77.68 | 77.17 | 76.77 | 77.2 |  |
+| sndr_stretch | ≥ 80 dB | 77.68 | 77.17 | 76.77 | 77.2 |  |
 | dc_agree | ≤ 0.5 % | 0.0305 | 0 | 0 | 0.0153 |  |
 | dc_agree_mismatch | ≤ 0.5 % |  |  |  |  | 0.0458 |
-| main_sine | ≥ 40 dB | 48.8 |  |  |  |  |
+| main_sine | ≥ 40 dB | 49.45 |  |  |  |  |
 | main_dc | ≤ 1.0 % | 0.0177 | 0.0128 | 0.0128 | 0.0024 |  |
-| wake_up | ≤ 10 us | 5.723 | 6.213 | 8.123 | 5.74 |  |
-| wake_up_mismatch | ≤ 10 us |  |  |  |  | 8.192 |
+| wake_up | ≤ 10 us | 5.75 | 6.779 | 8.297 | 5.827 |  |
+| wake_up_mismatch | ≤ 10 us |  |  |  |  | 8.224 |
 | i_active | ≤ 80 uA | 53.01 |  |  |  |  |
-| i_pd | ≤ 2 uA | 0.05966 | 0.04277 | 0.07528 | 1.44 |  |
-| ota1_gain | ≥ 55 dB | 69.33 | 68.63 | 57.09 | 65.7 |  |
-| ota1_pm | ≥ 60 deg | 86.84 | 87.8 | 88.1 | 85.78 |  |
-| int1_settle | ≤ 0.8 us | 0.3386 | 0.4737 | 0.4002 | 0.256 |  |
-| moscap_cv | ≤ 10 % | 1.953 | 2.656 | 3.198 | 1.572 |  |
-| moscap_overdrive | ≥ 0.1 V | 0.4393 | 0.2672 | 0.3887 | 0.6215 |  |
-| ota1_cm_pm | ≥ 45 deg | 83.2 | 82.26 | 84.71 | 83.37 |  |
-| ota2_pm | ≥ 60 deg | 87.54 | 88.05 | 88 | 86.92 |  |
-| ota2_cm_pm | ≥ 45 deg | 81.16 | 80.77 | 82.67 | 81.48 |  |
-| bias_start | ≤ 10 us | 0.08355 | 0.09958 | 0.1169 | 0.1207 |  |
+| i_pd | ≤ 2 uA | 0.05968 | 0.0428 | 0.07529 | 1.44 |  |
+| ota1_gain | ≥ 55 dB | 71.61 | 70.55 | 66.33 | 69.72 |  |
+| ota1_pm | ≥ 60 deg | 86.93 | 87.78 | 87.88 | 85.75 |  |
+| int1_settle | ≤ 0.8 us | 0.3371 | 0.475 | 0.3981 | 0.2564 |  |
+| moscap_cv | ≤ 10 % | 2.339 | 3.331 | 3.876 | 1.835 |  |
+| moscap_overdrive | ≥ 0.1 V | 0.3841 | 0.2176 | 0.3391 | 0.5609 |  |
+| ota1_cm_pm | ≥ 45 deg | 83.15 | 82.46 | 84.17 | 83.12 |  |
+| ota2_pm | ≥ 60 deg | 87.55 | 88.09 | 87.93 | 86.9 |  |
+| ota2_cm_pm | ≥ 45 deg | 81.11 | 80.81 | 82.28 | 81.36 |  |
+| bias_start | ≤ 10 us | 0.08351 | 0.09958 | 0.1169 | 0.1208 |  |
 | seq_failures | ≤ 0  | 0 |  |  |  |  |
 | seq_reset_x | ≤ 0  | 0 |  |  |  |  |
 | seq_setup | ≥ 0 ns | 1560 |  |  |  |  |
@@ -89,22 +89,22 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_o1_cmfb_n | ≤ 50 kohm |  | 19.68 | 17.43 |  |  |
 | review_o1_cmfb_p | ≤ 50 kohm |  | 18.79 | 16.83 |  |  |
 | review_o2_decide | ≥ 1  | 1 | 1 | 1 | 1 |  |
-| review_o2_time | ≤ 20 ns | 0.861 | 2.02 | 1.24 | 0.59 |  |
-| review_o2_margin | ≥ 0 ns | 102.9 | 158.7 | 131.2 | 77.92 |  |
-| review_o3_ota1 | ≥ 0 V | 0.06173 | 0.04927 | 0.02332 | 0.07256 |  |
-| review_o3_ota2 | ≥ 0 V | 0.06139 | 0.04894 | 0.03286 | 0.07224 |  |
-| review_l5_overdrive | ≥ 0.1 V | 0.3893 | 0.2172 | 0.3387 | 0.5715 |  |
+| review_o2_time | ≤ 20 ns | 0.86 | 1.96 | 1.24 | 0.59 |  |
+| review_o2_margin | ≥ 0 ns | 102.9 | 158.9 | 131.2 | 77.91 |  |
+| review_o3_ota1 | ≥ 0 V | 0.06217 | 0.04959 | 0.06155 | 0.07324 |  |
+| review_o3_ota2 | ≥ 0 V | 0.0618 | 0.04923 | 0.06136 | 0.07285 |  |
+| review_l5_overdrive | ≥ 0.1 V | 0.3341 | 0.1676 | 0.2891 | 0.5109 |  |
 | review_l4_bs | ≤ 0.18 V | 3.501e-07 | 5.284e-09 | 3.417e-06 | 0.0001598 |  |
 | review_l4_ready | ≤ 0.18 V | 1.009e-05 | 1.339e-05 | 7.847e-06 | 9.641e-06 |  |
 | review_bias_ib1 | ≥ 2 uA | 3.191 | 2.223 | 3.028 | 4.465 |  |
-| review_b4_static | ≤ 2 % | 0.7333 | 0.7132 | 0.7581 | 0.8659 |  |
-| offset_ota1 | ≤ 5 mV |  |  |  |  | 1.932 |
-| offset_comp | ≤ 30 mV |  |  |  |  | 13.45 |
+| review_b4_static | ≤ 2 % | 0.717 | 0.6828 | 0.7291 | 0.8506 |  |
+| offset_ota1 | ≤ 5 mV |  |  |  |  | 1.933 |
+| offset_comp | ≤ 30 mV |  |  |  |  | 13.44 |
 | main_dc_mismatch | ≤ 1.0 % |  |  |  |  | 1.147 |
-| swing_x1 | ≤ 0.1 V | 0.0556 | 0.067 | 0.0684 | 0.0433 |  |
-| swing_x2 | ≤ 0.1 V | 0.0167 | 0.0221 | 0.024 | 0.0112 |  |
-| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.0565 |
-| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.012 |
+| swing_x1 | ≤ 0.1 V | 0.0558 | 0.0674 | 0.069 | 0.0439 |  |
+| swing_x2 | ≤ 0.1 V | 0.0167 | 0.0223 | 0.0244 | 0.0116 |  |
+| swing_x1_mismatch | ≤ 0.1 V |  |  |  |  | 0.061 |
+| swing_x2_mismatch | ≤ 0.1 V |  |  |  |  | 0.0147 |
 | review_decisions | ≤ 0  | 0 | 0 | 0 | 0 |  |
 | review_decisions_held | ≤ 0  | 0 | 0 | 0 | 0 |  |
 | review_decisions_mismatch | ≤ 0  |  |  |  |  | 0 |
@@ -115,21 +115,21 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | review_ready_mismatch | ≤ 10 us |  |  |  |  | 9.747 |
 | review_l4_supply_ramp | ≥ 1.62 V |  | 1.62 |  |  |  |
 | review_bootsw_stress | ≤ 1.98 V |  |  |  | 2.002 |  |
-| crossing_ota1_gain | ≥ 55 dB |  |  |  | 48.84 |  |
-| review_l1_dc_x1 | ≤ 0.1 V | 0.0591 | 0.0891 | 0.0799 | 0.0495 |  |
-| review_l1_dc_x2 | ≤ 0.1 V | 0.0387 | 0.0925 | 0.0772 | 0.0224 |  |
-| review_l1_sine_x1 | ≤ 0.1 V | 0.0605 | 0.0847 | 0.0824 | 0.049 |  |
-| review_l1_sine_x2 | ≤ 0.1 V | 0.0241 | 0.0415 | 0.0366 | 0.0141 |  |
+| crossing_ota1_gain | ≥ 55 dB |  |  |  | 59.63 |  |
+| crossing_ota2_gain | ≥ 55 dB |  |  |  | 58.63 |  |
+| review_l1_dc_x1 | ≤ 0.1 V | 0.0594 | 0.0899 | 0.0825 | 0.0498 |  |
+| review_l1_dc_x2 | ≤ 0.1 V | 0.0394 | 0.094 | 0.0795 | 0.0228 |  |
+| review_l1_sine_x1 | ≤ 0.1 V | 0.061 | 0.0917 | 0.0928 | 0.0483 |  |
+| review_l1_sine_x2 | ≤ 0.1 V | 0.0223 | 0.0473 | 0.0505 | 0.0138 |  |
 | review_l1_overload | ≤ 50  | 0 | 0 | 0 | 0 |  |
-| review_b3_snr | ≥ 74 dB | 78 | 78 | 77.61 | 77.34 |  |
-| review_b3_sdr | ≥ 74 dB | 89.81 | 88.46 | 87.48 | 93.48 |  |
+| review_b3_snr | ≥ 74 dB | 77.93 | 77.64 | 77.23 | 77.36 |  |
+| review_b3_sdr | ≥ 74 dB | 90.12 | 87.1 | 86.76 | 91.81 |  |
 
-The rows that miss are review_bootsw_stress and crossing_ota1_gain, a crossing of the supply and
-temperature ranges, each after its recorded attempts, and main_dc_mismatch in one mismatch sample;
-sndr_stretch is a stretch row and gates nothing.
+The rows that miss are review_bootsw_stress, after its recorded attempts, and main_dc_mismatch in one
+mismatch sample; sndr_stretch is a stretch row and gates nothing.
 
 main_dc gives 0.0024 to 0.0177%: the noiseless loop produces nearly the same bit pattern for a 0.3 V input at
-every corner. The mismatch samples move it to 0.38 to 1.15%, and row main_dc_mismatch holds them to 1%; sample
+every corner. The mismatch samples move it to 0.41 to 1.15%, and row main_dc_mismatch holds them to 1%; sample
 3 misses. Their error is OTA 1's own offset: rerunning sample 3 with the mismatch on in one group of devices
 at a time (scripts/mismatch_split.py) gives the whole 5.62 mV loop offset to OTA 1, of which its NMOS folding
 sinks give 3.58 mV, and nothing to the other blocks (doc/failures.md). The block bench offset_ota1 draws
@@ -189,8 +189,9 @@ The specification's ranges allow corners beyond the four locked ones. `make cros
 shortest bench at ss, 1.62 V and -40 C with nominal passives; ff, 1.62 V and 105 C; ss, 1.62 V and -40 C with
 resistors and capacitors low; ff, 1.98 V and 105 C with them high; and ff, 1.98 V and -40 C. It also runs
 tran_dc at ss_cold with the input common mode at 0.85 and 0.95 V and with +-0.5 V of input. doc/crossings.md
-records what each run printed. The crossing where a row failed (OTA 1's gain at ff, 105 C and 1.62 V) is
-kept as row crossing_ota1_gain and is listed as unmet. The run detector has no supply threshold, so PD must
+records what each run printed. The crossing where rows failed (OTA 1's and OTA 2's gain at ff, 105 C and 1.62 V,
+with VCMO at 0.753 VDD) is kept as rows crossing_ota1_gain and crossing_ota2_gain, met since VCMO moved to
+0.723 VDD. The run detector has no supply threshold, so PD must
 be held high until the supply has reached 1.62 V: supply_ramp, in CI at ss_cold, ramps the supply over
 100 us with CLK running, once with PD low, where READY rises at 0.95 V of supply, and once under that rule,
 where READY rises after PD falls at 1.62 V and the loop converts (row review_l4_supply_ramp).

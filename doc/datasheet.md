@@ -4,11 +4,11 @@ gardelta is a second-order, one-bit, fully differential switched-capacitor delta
 SKY130 for the battery voltage and current monitor of a power-management chip. It converts a 10 Hz to 2 kHz
 band at a 512 kHz clock (OSR 128) into a bit stream, and is powered down between bursts of conversions. Its
 integrating capacitors are nfet_01v8_lvt MOSCAPs. The sampling capacitors shift the signal from the 0.9 V
-input common mode down to the OTA input common mode (0.216 VDD), while the OTA outputs sit at 0.753 VDD, so
-every MOSCAP sees about 0.54 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
-the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat within 3.2%.
+input common mode down to the OTA input common mode (0.216 VDD), while the OTA outputs sit at 0.723 VDD, so
+every MOSCAP sees about 0.51 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
+the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat within 3.9%.
 
-The figures below come from the clean-clone sign-off run of commit bce35e2 (.ci/run, 2026-12-24) and say
+The figures below come from the clean-clone sign-off run of commit efeb6f3 (.ci/run held to six cores, 2026-12-24) and say
 whether each is a model figure, a transistor figure with the first integrator extracted from its layout
 (gd_int1, drawn in klayout.db and checked in Magic and netgen), or a schematic figure. Transistor runs are
 noiseless transients, so noise enters only the model, where it is estimated from .noise, because ngspice has
@@ -18,18 +18,18 @@ no periodic noise analysis.
 
 | figure | value | corner | source |
 |---|---|---|---|
-| SNDR, -3 dBFS at 523 Hz, 10 Hz to 2 kHz | 77.18 dB (77.18 to 77.72 over the corners) | ss_hot | model |
-| SNR, SDR | 77.34 dB, 87.48 dB | ff_hot, ss_hot | model |
+| SNDR, -3 dBFS at 523 Hz, 10 Hz to 2 kHz | 76.77 dB (76.77 to 77.68 over the corners) | ss_hot | model |
+| SNR, SDR | 77.23 dB, 86.76 dB | ss_hot, ss_hot | model |
 | model against transistors, 0.3 V DC, 256-clock sinc2 mean | 0.031% of full scale, 0.046% with mismatch | tt | model and transistors |
-| DC error at 0.3 V | 0.018% of full scale (0.38 to 1.15% in the three mismatch samples) | tt | transistors |
-| sine on transistors, -3 dBFS, 16 kHz band, noiseless | 48.8 dB | tt | transistors |
-| wake-up, PD falling to bias within 2% and common modes within 20 mV of their settled values | 8.12 us, 8.19 us with mismatch | ss_hot | transistors |
+| DC error at 0.3 V | 0.018% of full scale (0.41 to 1.15% in the three mismatch samples) | tt | transistors |
+| sine on transistors, -3 dBFS, 16 kHz band, noiseless | 49.5 dB | tt | transistors |
+| wake-up, PD falling to bias within 2% and common modes within 20 mV of their settled values | 8.30 us, 8.22 us with mismatch | ss_hot | transistors |
 | PD falling to READY | 9.75 us | every corner | transistors |
 | active supply current | 53.0 uA (75.0 uA at ff_hot) | tt | transistors |
 | power-down supply current, CLK running | 1.44 uA | ff_hot | transistors |
-| OTA 1 DC gain, phase margin | 57.1 dB, 85.8 deg | ss_hot, ff_hot | extracted core |
-| integrator 1 settling to 0.1% of 0.3 V, phases from gd_clkgen | 0.474 us | ss_cold | extracted core |
-| MOSCAP capacitance change over ±0.1 V | 3.20% | ss_hot | schematic |
+| OTA 1 DC gain, phase margin | 66.3 dB, 85.8 deg | ss_hot, ff_hot | extracted core |
+| integrator 1 settling to 0.1% of 0.3 V, phases from gd_clkgen | 0.475 us | ss_cold | extracted core |
+| MOSCAP capacitance change over ±0.1 V | 3.88% | ss_hot | schematic |
 | drawn first integrator | 28,281 um2 | | layout |
 
 ## Pins
@@ -73,25 +73,25 @@ value of "not measured" means that no bench of this tree prints the figure.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sndr | ≥ 74 dB | 77.18 dB | ss_hot | model, from block runs with gd_int1 extracted |
-| sndr_stretch (stretch) | ≥ 80 dB | 77.18 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| sndr | ≥ 74 dB | 76.77 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| sndr_stretch (stretch) | ≥ 80 dB | 76.77 dB | ss_hot | model, from block runs with gd_int1 extracted |
 | dc_agree | ≤ 0.5 % | 0.0305 % | tt | model against transistors, gd_int1 extracted |
 | dc_agree_mismatch | ≤ 0.5 % | 0.0458 % | tt sample 3 | model against transistors, gd_int1 extracted |
-| main_sine | ≥ 40 dB | 48.8 dB | tt | transistors, gd_int1 extracted |
+| main_sine | ≥ 40 dB | 49.45 dB | tt | transistors, gd_int1 extracted |
 | main_dc | ≤ 1.0 % | 0.0177 % | tt | transistors, gd_int1 extracted |
-| wake_up | ≤ 10 us | 8.123 us | ss_hot | transistors, gd_int1 extracted |
-| wake_up_mismatch | ≤ 10 us | 8.192 us | tt sample 3 | transistors, gd_int1 extracted |
+| wake_up | ≤ 10 us | 8.297 us | ss_hot | transistors, gd_int1 extracted |
+| wake_up_mismatch | ≤ 10 us | 8.224 us | tt sample 3 | transistors, gd_int1 extracted |
 | i_active | ≤ 80 uA | 53.01 uA | tt | transistors, gd_int1 extracted |
 | i_pd | ≤ 2 uA | 1.44 uA | ff_hot | transistors, gd_int1 extracted |
-| ota1_gain | ≥ 55 dB | 57.09 dB | ss_hot | transistors, gd_int1 extracted |
-| ota1_pm | ≥ 60 deg | 85.78 deg | ff_hot | transistors, gd_int1 extracted |
-| int1_settle | ≤ 0.8 us | 0.4737 us | ss_cold | transistors, gd_int1 extracted |
-| moscap_cv | ≤ 10 % | 3.198 % | ss_hot | schematic |
-| moscap_overdrive | ≥ 0.1 V | 0.2672 V | ss_cold | schematic |
-| ota1_cm_pm | ≥ 45 deg | 82.26 deg | ss_cold | transistors, gd_int1 extracted |
-| ota2_pm | ≥ 60 deg | 86.92 deg | ff_hot | schematic |
-| ota2_cm_pm | ≥ 45 deg | 80.77 deg | ss_cold | schematic |
-| bias_start | ≤ 10 us | 0.1207 us | ff_hot tramp=0.001 | schematic |
+| ota1_gain | ≥ 55 dB | 66.33 dB | ss_hot | transistors, gd_int1 extracted |
+| ota1_pm | ≥ 60 deg | 85.75 deg | ff_hot | transistors, gd_int1 extracted |
+| int1_settle | ≤ 0.8 us | 0.475 us | ss_cold | transistors, gd_int1 extracted |
+| moscap_cv | ≤ 10 % | 3.876 % | ss_hot | schematic |
+| moscap_overdrive | ≥ 0.1 V | 0.2176 V | ss_cold | schematic |
+| ota1_cm_pm | ≥ 45 deg | 82.46 deg | ss_cold | transistors, gd_int1 extracted |
+| ota2_pm | ≥ 60 deg | 86.9 deg | ff_hot | schematic |
+| ota2_cm_pm | ≥ 45 deg | 80.81 deg | ss_cold | schematic |
+| bias_start | ≤ 10 us | 0.1208 us | ff_hot tramp=0.001 | schematic |
 | seq_failures | ≤ 0  | 0 | tt | RTL and gate netlist in Icarus |
 | seq_reset_x | ≤ 0  | 0 | tt | RTL and gate netlist in Icarus |
 | seq_setup | ≥ 0 ns | 1560 ns | tt | routed layout, OpenROAD |
@@ -106,22 +106,22 @@ value of "not measured" means that no bench of this tree prints the figure.
 | review_o1_cmfb_n | ≤ 50 kohm | 19.68 kohm | ss_cold | schematic |
 | review_o1_cmfb_p | ≤ 50 kohm | 18.79 kohm | ss_cold | schematic |
 | review_o2_decide | ≥ 1  | 1 | ff_hot | schematic |
-| review_o2_time | ≤ 20 ns | 2.02 ns | ss_cold | schematic |
-| review_o2_margin | ≥ 0 ns | 77.92 ns | ff_hot | schematic |
-| review_o3_ota1 | ≥ 0 V | 0.02332 V | ss_hot | transistors, gd_int1 extracted |
-| review_o3_ota2 | ≥ 0 V | 0.03286 V | ss_hot | schematic |
-| review_l5_overdrive | ≥ 0.1 V | 0.2172 V | ss_cold | schematic |
+| review_o2_time | ≤ 20 ns | 1.96 ns | ss_cold | schematic |
+| review_o2_margin | ≥ 0 ns | 77.91 ns | ff_hot | schematic |
+| review_o3_ota1 | ≥ 0 V | 0.04959 V | ss_cold | transistors, gd_int1 extracted |
+| review_o3_ota2 | ≥ 0 V | 0.04923 V | ss_cold | schematic |
+| review_l5_overdrive | ≥ 0.1 V | 0.1676 V | ss_cold | schematic |
 | review_l4_bs | ≤ 0.18 V | 0.0001598 V | ff_hot | transistors, gd_int1 extracted |
 | review_l4_ready | ≤ 0.18 V | 1.339e-05 V | ss_cold | transistors, gd_int1 extracted |
 | review_bias_ib1 | ≥ 2 uA | 2.223 uA | ss_cold | schematic |
-| review_b4_static | ≤ 2 % | 0.8659 % | ff_hot | transistors, gd_int1 extracted |
-| offset_ota1 | ≤ 5 mV | 1.932 mV | tt sample 1 | transistors, gd_int1 extracted |
-| offset_comp | ≤ 30 mV | 13.45 mV | tt sample 4 | schematic |
+| review_b4_static | ≤ 2 % | 0.8506 % | ff_hot | transistors, gd_int1 extracted |
+| offset_ota1 | ≤ 5 mV | 1.933 mV | tt sample 1 | transistors, gd_int1 extracted |
+| offset_comp | ≤ 30 mV | 13.44 mV | tt sample 4 | schematic |
 | main_dc_mismatch | ≤ 1.0 % | 1.147 % | tt sample 3 | transistors, gd_int1 extracted |
-| swing_x1 | ≤ 0.1 V | 0.0684 V | ss_hot | transistors, gd_int1 extracted |
-| swing_x2 | ≤ 0.1 V | 0.024 V | ss_hot | transistors, gd_int1 extracted |
-| swing_x1_mismatch | ≤ 0.1 V | 0.0565 V | tt sample 2 | transistors, gd_int1 extracted |
-| swing_x2_mismatch | ≤ 0.1 V | 0.012 V | tt sample 2 | transistors, gd_int1 extracted |
+| swing_x1 | ≤ 0.1 V | 0.069 V | ss_hot | transistors, gd_int1 extracted |
+| swing_x2 | ≤ 0.1 V | 0.0244 V | ss_hot | transistors, gd_int1 extracted |
+| swing_x1_mismatch | ≤ 0.1 V | 0.061 V | tt sample 2 | transistors, gd_int1 extracted |
+| swing_x2_mismatch | ≤ 0.1 V | 0.0147 V | tt sample 2 | transistors, gd_int1 extracted |
 | review_decisions | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
 | review_decisions_held | ≤ 0  | 0 | tt | transistors, gd_int1 extracted |
 | review_decisions_mismatch | ≤ 0  | 0 | tt sample 3 | transistors, gd_int1 extracted |
@@ -132,26 +132,24 @@ value of "not measured" means that no bench of this tree prints the figure.
 | review_ready_mismatch | ≤ 10 us | 9.747 us | tt sample 5 | transistors, gd_int1 extracted |
 | review_l4_supply_ramp | ≥ 1.62 V | 1.62 V | ss_cold | schematic |
 | review_bootsw_stress | ≤ 1.98 V | 2.002 V | ff_hot | schematic |
-| crossing_ota1_gain | ≥ 55 dB | 48.84 dB | ff_hot vdd=1.62 | transistors, gd_int1 extracted |
-| review_l1_dc_x1 | ≤ 0.1 V | 0.0891 V | ss_cold | model, from block runs with gd_int1 extracted |
-| review_l1_dc_x2 | ≤ 0.1 V | 0.0925 V | ss_cold | model, from block runs with gd_int1 extracted |
-| review_l1_sine_x1 | ≤ 0.1 V | 0.0847 V | ss_cold | model, from block runs with gd_int1 extracted |
-| review_l1_sine_x2 | ≤ 0.1 V | 0.0415 V | ss_cold | model, from block runs with gd_int1 extracted |
+| crossing_ota1_gain | ≥ 55 dB | 59.63 dB | ff_hot vdd=1.62 | transistors, gd_int1 extracted |
+| crossing_ota2_gain | ≥ 55 dB | 58.63 dB | ff_hot vdd=1.62 | schematic |
+| review_l1_dc_x1 | ≤ 0.1 V | 0.0899 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_dc_x2 | ≤ 0.1 V | 0.094 V | ss_cold | model, from block runs with gd_int1 extracted |
+| review_l1_sine_x1 | ≤ 0.1 V | 0.0928 V | ss_hot | model, from block runs with gd_int1 extracted |
+| review_l1_sine_x2 | ≤ 0.1 V | 0.0505 V | ss_hot | model, from block runs with gd_int1 extracted |
 | review_l1_overload | ≤ 50  | 0 | tt | model, from block runs with gd_int1 extracted |
-| review_b3_snr | ≥ 74 dB | 77.34 dB | ff_hot | model, from block runs with gd_int1 extracted |
-| review_b3_sdr | ≥ 74 dB | 87.48 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| review_b3_snr | ≥ 74 dB | 77.23 dB | ss_hot | model, from block runs with gd_int1 extracted |
+| review_b3_sdr | ≥ 74 dB | 86.76 dB | ss_hot | model, from block runs with gd_int1 extracted |
 
 Rows not met, each listed in signoff/pending with its reason:
 
 - review_bootsw_stress: 2.002 V across a gd_bootsw device at ff_hot against 1.98 V, after three recorded
   attempts and a fourth with a protective device on the top-plate switch's gate (doc/failures.md).
-- crossing_ota1_gain: OTA 1's gain is 48.8 dB at ff, 105 C and 1.62 V against 55 dB, where its P-side output
-  cascode keeps only 3.5 mV over Vdsat. A lower VCMO (0.723 VDD) gave 59.6 dB in the block benches but was
-  not kept, because the sequencer lost its state in one whole-circuit wake run with it (doc/failures.md).
 - main_dc_mismatch: 1.15% of full scale in mismatch sample 3 against 1%, from OTA 1's own offset of 5.62 mV
   in that sample. Its NMOS folding sinks give 3.58 mV of it, because they carry twice the input pair's
   current in weak inversion (doc/failures.md).
-- sndr_stretch: 77.18 dB against the stretch goal of 80 dB. A stretch row gates nothing. OTA 1's flicker
+- sndr_stretch: 76.77 dB against the stretch goal of 80 dB. A stretch row gates nothing. OTA 1's flicker
   noise (25 uV in band) is the largest term.
 
 signoff/pending also keeps three items that are not rows: the CI time (README, CPU budget), the READY goal of
@@ -210,16 +208,17 @@ In-band noise of each source in that run:
 
 | corner | c1 | c2 | OTA 1 gain | kT/C | OTA 1 thermal | OTA 1 flicker | comparator | SNDR | SNR | SDR | HD3 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.104 | 0.178 | 69.4 dB | 13.9 uV | 15.4 uV | 25.1 uV | 0.60 mV | 77.72 dB | 78.00 dB | 89.81 dB | -90.1 dBc |
-| ss_cold | 0.117 | 0.203 | 68.7 dB | 11.6 uV | 12.6 uV | 25.0 uV | 1.81 mV | 77.63 dB | 78.00 dB | 88.46 dB | -88.6 dBc |
-| ss_hot | 0.119 | 0.206 | 57.1 dB | 14.7 uV | 16.1 uV | 25.1 uV | 0.92 mV | 77.18 dB | 77.61 dB | 87.48 dB | -87.6 dBc |
-| ff_hot | 0.091 | 0.155 | 65.7 dB | 16.7 uV | 18.1 uV | 25.0 uV | 0.59 mV | 77.23 dB | 77.34 dB | 93.48 dB | -93.8 dBc |
+| tt | 0.104 | 0.179 | 71.6 dB | 13.9 uV | 15.4 uV | 25.1 uV | 0.61 mV | 77.68 dB | 77.93 dB | 90.12 dB | -90.3 dBc |
+| ss_cold | 0.118 | 0.204 | 70.6 dB | 11.6 uV | 12.7 uV | 25.0 uV | 1.85 mV | 77.17 dB | 77.64 dB | 87.10 dB | -87.1 dBc |
+| ss_hot | 0.120 | 0.208 | 66.4 dB | 14.7 uV | 16.3 uV | 25.1 uV | 0.93 mV | 76.77 dB | 77.23 dB | 86.76 dB | -86.8 dBc |
+| ff_hot | 0.091 | 0.156 | 69.7 dB | 16.7 uV | 18.1 uV | 25.0 uV | 0.59 mV | 77.20 dB | 77.36 dB | 91.81 dB | -92.0 dBc |
 
 The comparator column is its rms noise at its own input in each decision. It and the summer's kT/C are shaped by
 the loop's second-order noise transfer, and int2's kT/C by its first-order one, so they add little in band.
 The comparator's noise does widen the integrator swings, because the passive summer divides its inputs by
-the sum of its capacitors, about 75 times Ca0: without it the model's DC sweep at ss_cold gives 0.075 V for
-x1 and 0.062 V for x2 instead of 0.089 and 0.093 V. Its estimate at ss_cold is three times the other corners',
+the sum of its capacitors, about 75 times Ca0: without it the model's DC sweep at ss_cold gave 0.075 V for
+x1 and 0.062 V for x2 instead of 0.089 and 0.093 V (doc/failures.md, Cs1 and Cs2; 0.090 and 0.094 V with it
+in this run). Its estimate at ss_cold is three times the other corners',
 because 0.4 VDD on the strobe leaves the comparator's tail near its threshold there, and it has not been
 checked against the noise of a real decision. The signal of -3 dBFS is 0.25 V rms.
 
@@ -245,16 +244,16 @@ READY on the clock after RST falls, 9.75 us after PD falling.
 wake runs each case for 14 clocks from PD falling, fails unless the last two clocks move each output common
 mode by under 2 mV and the bias by under 0.2%, and judges each kind of phase end against its own last value.
 One case starts with a +0.5 V input, and each prints the common-mode error at RST release (cm_err_rst_mv).
-In that run the common modes come within 20 mV of their settled values 5.7 to 8.1 us after PD falling at the
-four corners (ss_hot is the latest) and by 8.2 us in the five mismatch samples, and the common-mode error at
-RST release is 13 to 24 mV (tt sample 3 the largest). The first clock of CLKEN moves the common modes by up
-to 54 mV for one phase. READY's counts were chosen from tran_dc's 268-clock records, which run long after PD
-falls. Read the same way, those records put the common modes within 20 mV 3.9 to 7.8 us after PD falling at
-the corners and by 9.7 us in mismatch sample 3 (0.3 V input), whose preset level lies 23 mV from where the
+In that run the common modes come within 20 mV of their settled values 5.75 to 8.30 us after PD falling at
+the four corners (ss_hot is the latest) and by 8.22 us in the five mismatch samples, and the common-mode error
+at RST release is 12.6 to 23.8 mV (tt sample 3 the largest). READY's counts were chosen from tran_dc's
+268-clock records, which run long after PD falls. Read the same way (each kind of phase end against the mean
+of its last 100), those records put the common modes within 20 mV 6.8 to 7.8 us after PD falling at the
+corners and by 9.7 us in mismatch sample 3 (0.3 V input), whose preset level lies 23 mV from where the
 CMFB settles, so READY on the fifth clock after the release, at 9.75 us, leaves little to spare there. The
 goal of 6 us is not met and stands in signoff/pending. It needs a smaller preset error before RST can be
 released earlier. With PD falling just before a CLK rising edge READY comes one clock sooner (7.83 us at
-tt, wake case before_clk).
+tt in the wake run of commit bce35e2, a case that CI no longer runs).
 
 ## Sequencer
 

@@ -229,6 +229,16 @@ leaves its cascode 3.5 mV above Vdsat, and the gains fall to 48.8 dB (OTA 1) and
 ladder at 17:34:14 gave 55.3 dB, and at 18:33:14 (VCMO = 0.723 VDD) 59.6 and 58.6 dB there, with every block
 row met at the locked corners and the crossings. In the 14-clock wake run at ss_cold with that ladder, case
 full_scale, all five sequencer flops returned to reset 23.5 us after PD fell, 72 ns after a CLK edge and in
-one 1 ns time step, while PD, BIASOK and the flops' reset input stayed at their levels, and READY fell. With
-the 16:35:14 ladder the same case keeps READY high. The cause, a latch state lost in the simulation or a
-real disturbance, was not found, so the ladder was not kept and crossing_ota1_gain stays unmet.
+one 1 ns time step, while PD, BIASOK and the flops' reset input stayed at their levels, and READY fell. The
+ladder was first taken back.
+
+The same deck, rerun alone, repeats the reset at 25.564 us. No input of the sequencer moves in that step and
+the supply is ideal, so no circuit path can reset the flops: the decks' solver settings (KLU, reltol = 1e-3,
+Gear) accepted a time step that jumped the flops' latches to their other state. Each of these changes alone
+kept READY high to the end: ngspice's default Sparse solver (60.5 s against 46.8 s), reltol = 1e-4 (64.9 s),
+trtol = 1, gmin = 1e-10, and rshunt from 1e12 down to 1e14 (46.0 s at 1e14); pivrel = 0.1 with pivtol =
+1e-11 did not. The whole-circuit decks now set rshunt = 1e14, 10 fS from each node to ground (0.02 pA at
+1.98 V, under 0.1% of the power-down current), and the 18:33:14 ladder is back with crossing_ota1_gain and
+crossing_ota2_gain. A single case does not show that rshunt removes the jump rather than moving the time steps
+off it, so every whole-circuit bench that runs the loop now fails if READY falls after its first rise: wake
+and supply_ramp did, and tran_dc and tran_sine do now.
