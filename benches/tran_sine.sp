@@ -2,9 +2,10 @@ gardelta transistor sine conversion
 .include cells/gardelta.spice
 
 * -3 dBFS (0.354 V peak differential) at 3 kHz, PD falls 20 ns after the second CLK rising edge
-* 384 clocks keep 361 bits after READY and the 16 skipped clocks, 20 sinc3 outputs for the fit. Cut from the
-* first 256 to 537 kept bits of a 560-clock record at tt, the SNDR came out between 42.1 and 42.8 dB.
-.param vcm=0.9 vpeak=0.354 fin=3k tclk=1.953125u tstart=0.1u tpd=2.0731u nclk=384
+* 280 clocks keep 257 bits after READY and the 16 skipped clocks, 14 sinc3 outputs for the fit. The first 280
+* to 384 clocks of one 384-clock record at tt gave 49.3 to 51.0 dB, and 256 to 537 kept bits of an earlier
+* 560-clock record gave 42.1 to 42.8 dB.
+.param vcm=0.9 vpeak=0.354 fin=3k tclk=1.953125u tstart=0.1u tpd=2.0731u nclk=280
 
 Vinp inp_s 0 SIN({vcm} {vpeak/2} {fin})
 Vinn inn_s 0 SIN({vcm} {-vpeak/2} {fin})
