@@ -222,7 +222,7 @@ circuit's is the figure that shows the change.
        there. A preset error decaying by 0.7 a clock, the CMFB's own ratio, read 0.39 us when it settles
        past 10 us. Every case ran with 0 V of input, and the common-mode error at RST release was not
        printed.
-     - wake runs 14 clocks from PD falling and fails unless the last two clocks move each common mode by
+     - wake runs 12 clocks from PD falling and fails unless the last two clocks move each common mode by
        under 2 mV and the bias by under 0.2%. Each kind of phase end is judged against its own last value.
        Case after_clk now runs with a +0.5 V input (full_scale), every case prints cm_err_rst_mv, and a
        case fails if READY falls again after rising.
@@ -297,10 +297,16 @@ circuit's is the figure that shows the change.
        tran_sine's record must fail (the old code read both records as converting).
    * - R21
      - CI held to two cores took 93.4 min (commit 7a6b38e) against 100 min, and 30.4 min on eight cores
-       at the landing of b02a0f2 against 30 min.
+       at the landing of b02a0f2 against 30 min. With that case gone, a clean clone of faa429d took
+       104.3 min held to two cores, with tran_dc, wake and tran_sine 10, 8 and 29% longer than in the
+       six-core run of efeb6f3 (12,070 s of user time against 11,127 s).
      - wake leaves out the case with PD falling 20 ns before a CLK edge, which brought READY a clock
        early and gave the shortest wake-up at every corner (3.0 to 5.9 us against 5.7 to 8.1 us in the
-       six-core run of bce35e2); seq_bench holds that wake at RTL and gate level. 56 clocks of wake a corner
-       become 42.
-     - The two-core clean-clone run in README's CPU budget and in ci_time.
+       six-core run of bce35e2); seq_bench holds that wake at RTL and gate level. wake then runs 12
+       clocks a case, not 14, and tran_sine 280 clocks, not 384. Cut from faa429d's records, 12 clocks
+       move a common mode by 1.6 mV at most over their last two (10 fail at ss_hot) and change no wake-up
+       time by more than 0.08 us, and the first 280 to 384 clocks of the sine record give 49.3 to 51.0 dB.
+       42 clocks of wake a corner or sample become 36.
+     - Held to two cores, a clean clone of 595f7c9 took 106.3 min (README's CPU budget), so the
+       100 min are not met on this machine, and ci_time stays in signoff/pending.
 

@@ -41,8 +41,8 @@ its worst figure, and the main curves.
 
 ## Results
 
-The table below comes from the sign-off run of .ci/run on a clean clone of commit efeb6f3 on 2026-12-24, held
-to six cores, in which signoff/gardelta.toml ended SIGNOFF OPEN (65 of 67 spec items met, the other two listed
+The table below comes from the sign-off run of .ci/run on a clean clone of commit 595f7c9 on 2026-12-25, held
+to two cores, in which signoff/gardelta.toml ended SIGNOFF OPEN (65 of 67 spec items met, the other two listed
 in signoff/pending) and signoff/int1.toml ended SIGNOFF PASS, with all four planted faults caught. Every bench
 that contains the first integrator simulates its capacitance-only extraction (gd_int1 is drawn); every other
 block is its hand-written transistor netlist with junction areas and estimated wire loads, so signoff reports
@@ -60,10 +60,10 @@ scripts/results_table.py; review_bias_ib1 also has an upper bound of 5 uA.
 | sndr_stretch | ≥ 80 dB | 77.68 | 77.17 | 76.77 | 77.2 |  |
 | dc_agree | ≤ 0.5 % | 0.0305 | 0 | 0 | 0.0153 |  |
 | dc_agree_mismatch | ≤ 0.5 % |  |  |  |  | 0.0458 |
-| main_sine | ≥ 40 dB | 49.45 |  |  |  |  |
+| main_sine | ≥ 40 dB | 50.53 |  |  |  |  |
 | main_dc | ≤ 1.0 % | 0.0177 | 0.0128 | 0.0128 | 0.0024 |  |
-| wake_up | ≤ 10 us | 5.75 | 6.779 | 8.297 | 5.827 |  |
-| wake_up_mismatch | ≤ 10 us |  |  |  |  | 8.224 |
+| wake_up | ≤ 10 us | 5.788 | 6.76 | 8.292 | 5.868 |  |
+| wake_up_mismatch | ≤ 10 us |  |  |  |  | 8.222 |
 | i_active | ≤ 80 uA | 53.01 |  |  |  |  |
 | i_pd | ≤ 2 uA | 0.05968 | 0.0428 | 0.07529 | 1.44 |  |
 | ota1_gain | ≥ 55 dB | 71.61 | 70.55 | 66.33 | 69.72 |  |
@@ -141,15 +141,15 @@ any run.
 
 ![tran_sine at tt](doc/tran_sine_tt.png)
 
-The sine record at tt: 361 bits after READY and 16 skipped clocks, sinc3 decimation by 16 to a 16 kHz band,
-48.8 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms). It was 42.5 dB before Cs1 and Cs2
+The sine record at tt: 257 bits after READY and 16 skipped clocks, sinc3 decimation by 16 to a 16 kHz band,
+50.5 dB SNDR (made by scripts/plots.py from the sign-off run's waveforms). It was 42.5 dB before Cs1 and Cs2
 were rescaled.
 
 ![wake at tt](doc/wake_tt.png)
 
 Wake-up at tt with PD falling 20 ns after CLK rising and a +0.5 V input (case full_scale): the reset
 buffers hold both output common modes near VCMO from PD falling, the clock starts two clocks before RST
-falls, and the bias settles within 1 us (scripts/plots.py, same run). wake runs 14 clocks from PD falling,
+falls, and the bias settles within 1 us (scripts/plots.py, same run). wake runs 12 clocks from PD falling,
 fails unless the last two move each common mode by under 2 mV and the bias by under 0.2%, and judges each
 kind of phase end against its own last value.
 
@@ -265,17 +265,18 @@ SKY130 PDK under `$PDK_ROOT`, and Python 3 with pip. Only a run whose last line 
 
 ## CPU budget
 
-A clean clone of commit bce35e2 ran `.ci/run` held to six cores (`taskset -c 2-7`, with an empty HOME) in
-37.5 minutes with 11,004 s of user time (3.06 core-hours), ending OPEN for gardelta and PASS for int1, while
-the two-core run below held the other two cores. Held to two cores (`taskset -c 0,1`, with an empty HOME), a
-clean clone of commit 7a6b38e took 93.4 minutes with 10,788 s of user time (3.00 core-hours), against 100
-minutes. That commit has the benches and clock counts of bce35e2 but its VCMO ladder at 18:33:14, under
-which wake failed at ss_cold and stopped before that corner's last two cases (about 100 s of one core), so
-its verdict was FAIL. The run of bce35e2 itself was not repeated on two cores. Against commit 1a34cf9, which
-took 87.4 minutes and 10,301 s on two cores, wake now runs 14 clocks a case (1,531 s against 1,118 s),
-supply_ramp is new in CI (291 s at ss_cold), and int1_step carries gd_clkgen (148 s against 70 s). The
-core-hours exceed 2.8 on every run since the model, and the machine's speed moves them by up to 30% between
-runs of the same tree. The line ci_time in signoff/pending keeps these figures.
+Held to two cores (`taskset -c 0,1`, with an empty HOME), a clean clone of commit 595f7c9 ran `.ci/run` in
+106.3 minutes with 12,350 s of user time (3.43 core-hours), against 100 minutes, ending OPEN for gardelta and
+PASS for int1. The same machine, held to two cores earlier the same day, took 104.3 minutes and 12,070 s for a
+clean clone of faa429d, whose results table was that of the six-core run of efeb6f3 to the last digit. 595f7c9
+runs wake for 12 clocks a case (14 before) and tran_sine for 280 clocks (384 before), which cut wake from
+1,537 to 1,456 s and tran_sine from 1,560 to 1,246 s between those two runs, while the benches that did not
+change (tran_dc, pd, supply_ramp and the block benches) took 8% longer together in the second (tran_dc 7,998 s
+against 7,374 s). Held to six cores (`taskset -c 2-7`), a clean clone of efeb6f3 took 39.6 minutes and 11,127
+s of user time (3.09 core-hours) on 2026-12-24, with tran_dc at 6,691 s, and the eight-core CI run at the
+landing of b02a0f2 took 30.4 minutes against 30. The core-hours exceed 2.8 on every run since the model, and
+the machine's speed moves them by up to 30% between runs of the same tree, so the 100 minutes are not met on
+this machine today. The line ci_time in signoff/pending keeps these figures.
 
 A whole-circuit transient costs about 3 to 4 s of one core a clock while eight runs share the eight cores. The
 decks integrate with Gear at reltol = 1e-3 and a 5 ns maximum step, with 1 ns points for 50 ns after each CLK
@@ -286,30 +287,30 @@ the same. Longer steps or looser tolerances changed held comparator decisions in
 BSIM4 devices, 149 of them in the sequencer's standard cells, and the extraction of gd_int1 adds about 16% a
 clock.
 
-Seconds of each bench in the six-core run of commit bce35e2, each run's wall time while six runs shared the six
+Seconds of each bench in the two-core run of commit 595f7c9, each run's wall time while two runs shared the two
 cores (close to its CPU time, since each ngspice run has one thread), from the times of the files in its run
 folders:
 
 | bench | clocks a run | runs | seconds, all runs | seconds, longest run |
 |---|---|---|---|---|
-| tran_dc | 268, and its model | 4 corners and 3 mismatch samples | 6,673 | 1,066 |
-| wake | 4 cases of 15 (3 in a mismatch sample) | 4 corners and 5 mismatch samples | 1,531 | 203 |
-| tran_sine | 384 (361 kept after READY and 16 skipped) | tt | 1,212 | 1,212 |
-| pd | 26 | 4 corners | 298 | 81 |
-| supply_ramp | 115 us with PD low and 126 us under the rule, about 123 | ss_cold | 291 | 291 |
-| comp_decide | 9 | 4 corners | 257 | 69 |
-| offset_comp | | 5 mismatch samples | 193 | 44 |
-| int1_step | gd_clkgen's phases | 4 corners | 148 | 41 |
-| model_sndr | block benches and 153,000 model clocks | 4 corners | 90 | 24 |
-| seq_flow | | once | 75 | 75 |
-| bias_start | | 4 corners, 3 cases | 57 | 7 |
-| bootsw_stress | 3 | ff_hot | 48 | 48 |
-| the other block benches and seq_bench | | | 40 | 4 |
-| total | | | 10,913 | |
+| tran_dc | 268, and its model | 4 corners and 3 mismatch samples | 7,998 | 1,227 |
+| wake | 3 cases of 12 | 4 corners and 5 mismatch samples | 1,456 | 183 |
+| tran_sine | 280 (257 kept after READY and 16 skipped) | tt | 1,246 | 1,246 |
+| pd | 26 | 4 corners | 376 | 99 |
+| supply_ramp | 115 us with PD low and 126 us under the rule, about 123 | ss_cold | 283 | 283 |
+| comp_decide | 9 | 4 corners | 257 | 68 |
+| offset_comp | | 5 mismatch samples | 204 | 43 |
+| int1_step | gd_clkgen's phases | 4 corners | 139 | 37 |
+| model_sndr | block benches and 153,000 model clocks | 4 corners | 98 | 31 |
+| seq_flow | | once | 69 | 69 |
+| bias_start | | 4 corners, 3 cases | 50 | 5 |
+| bootsw_stress | 3 | ff_hot | 45 | 45 |
+| the other block benches and seq_bench | | | 42 | 6 |
+| total | | | 12,263 | |
 
-The rest of the user time is the build, `make test`, the layout checks and the planted faults (54 s for the
-three of gardelta, whose model fault reruns model_sndr at the four corners). signoff starts the sine record
-first, so it sets the wall time. The model adds about 8 s of block benches to each tran_dc run. tran_dc's
+The rest of the user time is the build, `make test`, the layout checks and the planted faults (96 s for the
+three of gardelta, whose model fault reruns model_sndr at the four corners). tran_sine is the longest single
+run. The model adds about 8 s of block benches to each tran_dc run. tran_dc's
 268 clocks are the 256-clock sinc2 window after READY, and its three mismatch samples belong to the locked
 row dc_agree_mismatch.
 

@@ -8,7 +8,7 @@ input common mode down to the OTA input common mode (0.216 VDD), while the OTA o
 every MOSCAP sees about 0.51 VDD of gate drive and stays in strong inversion. A feedforward (CIFF) loop keeps
 the integrator swings inside ±0.1 V, where the MOSCAP capacitance is flat within 3.9%.
 
-The figures below come from the clean-clone sign-off run of commit efeb6f3 (.ci/run held to six cores, 2026-12-24) and say
+The figures below come from the clean-clone sign-off run of commit 595f7c9 (.ci/run held to two cores, 2026-12-25) and say
 whether each is a model figure, a transistor figure with the first integrator extracted from its layout
 (gd_int1, drawn in klayout.db and checked in Magic and netgen), or a schematic figure. Transistor runs are
 noiseless transients, so noise enters only the model, where it is estimated from .noise, because ngspice has
@@ -22,8 +22,8 @@ no periodic noise analysis.
 | SNR, SDR | 77.23 dB, 86.76 dB | ss_hot, ss_hot | model |
 | model against transistors, 0.3 V DC, 256-clock sinc2 mean | 0.031% of full scale, 0.046% with mismatch | tt | model and transistors |
 | DC error at 0.3 V | 0.018% of full scale (0.41 to 1.15% in the three mismatch samples) | tt | transistors |
-| sine on transistors, -3 dBFS, 16 kHz band, noiseless | 49.5 dB | tt | transistors |
-| wake-up, PD falling to bias within 2% and common modes within 20 mV of their settled values | 8.30 us, 8.22 us with mismatch | ss_hot | transistors |
+| sine on transistors, -3 dBFS, 16 kHz band, noiseless | 50.5 dB | tt | transistors |
+| wake-up, PD falling to bias within 2% and common modes within 20 mV of their settled values | 8.29 us, 8.22 us with mismatch | ss_hot | transistors |
 | PD falling to READY | 9.75 us | every corner | transistors |
 | active supply current | 53.0 uA (75.0 uA at ff_hot) | tt | transistors |
 | power-down supply current, CLK running | 1.44 uA | ff_hot | transistors |
@@ -77,10 +77,10 @@ value of "not measured" means that no bench of this tree prints the figure.
 | sndr_stretch (stretch) | ≥ 80 dB | 76.77 dB | ss_hot | model, from block runs with gd_int1 extracted |
 | dc_agree | ≤ 0.5 % | 0.0305 % | tt | model against transistors, gd_int1 extracted |
 | dc_agree_mismatch | ≤ 0.5 % | 0.0458 % | tt sample 3 | model against transistors, gd_int1 extracted |
-| main_sine | ≥ 40 dB | 49.45 dB | tt | transistors, gd_int1 extracted |
+| main_sine | ≥ 40 dB | 50.53 dB | tt | transistors, gd_int1 extracted |
 | main_dc | ≤ 1.0 % | 0.0177 % | tt | transistors, gd_int1 extracted |
-| wake_up | ≤ 10 us | 8.297 us | ss_hot | transistors, gd_int1 extracted |
-| wake_up_mismatch | ≤ 10 us | 8.224 us | tt sample 3 | transistors, gd_int1 extracted |
+| wake_up | ≤ 10 us | 8.292 us | ss_hot | transistors, gd_int1 extracted |
+| wake_up_mismatch | ≤ 10 us | 8.222 us | tt sample 3 | transistors, gd_int1 extracted |
 | i_active | ≤ 80 uA | 53.01 uA | tt | transistors, gd_int1 extracted |
 | i_pd | ≤ 2 uA | 1.44 uA | ff_hot | transistors, gd_int1 extracted |
 | ota1_gain | ≥ 55 dB | 66.33 dB | ss_hot | transistors, gd_int1 extracted |
@@ -241,12 +241,12 @@ both outputs of each OTA to VCMO through small buffers enabled only in reset, an
 nominal level. gd_seq releases on BIASOK, raises CLKEN two clocks later, holds RST two more clocks and raises
 READY on the clock after RST falls, 9.75 us after PD falling.
 
-wake runs each case for 14 clocks from PD falling, fails unless the last two clocks move each output common
+wake runs each case for 12 clocks from PD falling, fails unless the last two clocks move each output common
 mode by under 2 mV and the bias by under 0.2%, and judges each kind of phase end against its own last value.
 One case starts with a +0.5 V input, and each prints the common-mode error at RST release (cm_err_rst_mv).
-In that run the common modes come within 20 mV of their settled values 5.75 to 8.30 us after PD falling at
+In that run the common modes come within 20 mV of their settled values 5.79 to 8.29 us after PD falling at
 the four corners (ss_hot is the latest) and by 8.22 us in the five mismatch samples, and the common-mode error
-at RST release is 12.6 to 23.8 mV (tt sample 3 the largest). READY's counts were chosen from tran_dc's
+at RST release is 12.4 to 23.8 mV (tt sample 3 the largest). READY's counts were chosen from tran_dc's
 268-clock records, which run long after PD falls. Read the same way (each kind of phase end against the mean
 of its last 100), those records put the common modes within 20 mV 6.8 to 7.8 us after PD falling at the
 corners and by 9.7 us in mismatch sample 3 (0.3 V input), whose preset level lies 23 mV from where the
